@@ -1,0 +1,55 @@
+tayres output swing on a full-scale ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/clkbuf.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/bootstrap.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/caps.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/refsw.spice
+.include ../spice/core.spice
+.include ../spice/tayres.spice
+.param vdd=1.8
+.include harness.spice
+xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+.include supplies.spice
+
+* ramp from -1 V to +1 V over 32 periods after two periods at -1 V
+vdiff diff 0 pwl(0 -1 {2*tper} -1 {34*tper} 1)
+einp inp_src 0 vol='0.9 + v(diff)/2'
+einm inm_src 0 vol='0.9 - v(diff)/2'
+
+.options reltol=1e-4
+.tran 0.1n {34*tper}
+.save v(outp) v(outm) v(d) v(diff)
+
+.control
+set num_threads=1
+run
+let clock = @vphi1_src[pulse]
+let tper = clock[6]
+
+* largest differential output from the third period on, transitions included
+let tstart = 2*tper
+let tend = 34*tper
+meas tran vmax max v(outp,outm) from=$&tstart to=$&tend
+meas tran vmin min v(outp,outm) from=$&tstart to=$&tend
+let peak = vmax
+if -vmin gt peak
+  let peak = -vmin
+end
+echo "peak_v = $&peak"
+
+* held residues
+let k = 2
+while k lt 34
+  let tread = (k + 1)*tper - 5e-9
+  let tbit = k*tper + tper/2 + 10e-9
+  meas tran vres find v(outp,outm) at=$&tread
+  meas tran vbit find v(d) at=$&tbit
+  echo "sample $&k residue $&vres bit $&vbit"
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,74 @@
+tayres residue over an input staircase
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/clkbuf.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/bootstrap.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/caps.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/refsw.spice
+.include ../spice/core.spice
+.include ../spice/tayres.spice
+.param vdd=1.8
+.include harness.spice
+xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+.include supplies.spice
+
+* staircase, one input a period after two periods of warm-up
+vdiff diff 0 pwl(0 0.2 {2*tper} 0.2
++ {2*tper+1n} -0.99 {3*tper} -0.99 {3*tper+1n} -0.75 {4*tper} -0.75
++ {4*tper+1n} -0.5 {5*tper} -0.5 {5*tper+1n} -0.3 {6*tper} -0.3
++ {6*tper+1n} -0.12 {7*tper} -0.12 {7*tper+1n} -0.01 {8*tper} -0.01
++ {8*tper+1n} 0.015 {9*tper} 0.015 {9*tper+1n} 0.12 {10*tper} 0.12
++ {10*tper+1n} 0.3 {11*tper} 0.3 {11*tper+1n} 0.5 {12*tper} 0.5
++ {12*tper+1n} 0.75 {13*tper} 0.75 {13*tper+1n} 0.99 {14*tper} 0.99)
+einp inp_src 0 vol='0.9 + v(diff)/2'
+einm inm_src 0 vol='0.9 - v(diff)/2'
+
+.options reltol=1e-4
+.tran 0.1n {14*tper}
+.save v(outp) v(outm) v(d) v(diff) i(vdd_dut)
+
+.control
+set num_threads=1
+run
+let clock = @vphi1_src[pulse]
+let tper = clock[6]
+let vsupply = @vdd_dut[dc]
+
+* residue at the fall of phi2a, bit in mid-hold
+* an input beyond 20 mV must give the bit of its sign; closer in, the chosen bit is judged
+let worst = 0
+let bit_errors = 0
+let k = 2
+while k lt 14
+  let tread = (k + 1)*tper - 5e-9
+  let tbit = k*tper + tper/2 + 10e-9
+  let tin = k*tper + tper/2 - 20e-9
+  meas tran vres find v(outp,outm) at=$&tread
+  meas tran vbit find v(d) at=$&tbit
+  meas tran vin find v(diff) at=$&tin
+  let bit = vbit gt vsupply/2
+  let err = abs(vres - vin + 0.5*(2*bit - 1))*1000
+  if abs(vin) gt 0.02 & bit ne (vin gt 0)
+    let bit_errors = bit_errors + 1
+    let err = 1000
+  end
+  echo "sample $&k vin $&vin bit $&bit residue $&vres error $&err mV"
+  if err gt worst
+    let worst = err
+  end
+  let k = k + 1
+end
+
+* supply power of the stage under test alone
+let tstart = 2*tper
+let tend = 14*tper
+meas tran idd avg i(vdd_dut) from=$&tstart to=$&tend
+let power = -idd*vsupply*1000
+echo "error_mv = $&worst"
+echo "bit_errors = $&bit_errors"
+echo "power_mw = $&power"
+.endc
+.end

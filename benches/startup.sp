@@ -1,0 +1,48 @@
+tayres start-up from a supply ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/clkbuf.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/bootstrap.spice
+.include ../build/xschem/ota.spice
+.include ../build/xschem/cmfb.spice
+.include ../build/xschem/caps.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/refsw.spice
+.include ../spice/core.spice
+.include ../spice/tayres.spice
+.param vdd=1.8
+.include harness.spice
+xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+
+* supply and bias rise together from 0 V in 1 us, with the clocks running
+vdd_dut vdd_dut 0 pwl(0 0 1u {vdd})
+vdd_load vdd_load 0 pwl(0 0 1u {vdd})
+ibias_dut ibias_dut 0 pwl(0 0 1u {ibias})
+ibias_load ibias_load 0 pwl(0 0 1u {ibias})
+
+* constant input of +0.3 V
+einp inp_src 0 vol='0.9 + 0.15'
+einm inm_src 0 vol='0.9 - 0.15'
+
+.options reltol=1e-4
+.tran 0.1n {20*tper}
+.save v(outp) v(outm) v(d)
+
+.control
+set num_threads=1
+run
+let clock = @vphi1_src[pulse]
+let tper = clock[6]
+
+* the 20th hold: bit 1 and a residue of -0.2 V
+let tread = 20*tper - 5e-9
+let tbit = 19*tper + tper/2 + 10e-9
+meas tran vres find v(outp,outm) at=$&tread
+meas tran vbit find v(d) at=$&tbit
+let err = abs(vres + 0.2)*1000
+if vbit lt 0.8
+  let err = 1000
+end
+echo "error_mv = $&err"
+.endc
+.end
