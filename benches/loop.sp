@@ -1,13 +1,5 @@
 tayres loop gain of the hold, sampling and common-mode loops
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/clkbuf.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/bootstrap.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/caps.spice
-.include ../build/xschem/comparator.spice
-.include ../build/xschem/refsw.spice
 .include ../spice/core.spice
 .include ../spice/tayres.spice
 .param vdd=1.8
@@ -78,10 +70,11 @@ set sample_lcmc = "$&settled"
 
 set worst_cm = 0
 set cmfb_pm = 1000
-foreach phase hold sample
+foreach phase 1 2
 
   * clocks frozen in this phase, holds at the settled voltages
-  if $phase eq hold
+  if $phase = 1
+    set pname = hold
     alter vphi1_src dc=0
     alter vphi1a_src dc=0
     alter vphi2_src dc=$vsupply
@@ -97,6 +90,7 @@ foreach phase hold sample
     set s_lsumn = $hold_lsumn
     set s_lcmc = $hold_lcmc
   else
+    set pname = sample
     alter vphi1_src dc=$vsupply
     alter vphi1a_src dc=$vsupply
     alter vphi2_src dc=0
@@ -112,118 +106,31 @@ foreach phase hold sample
     set s_lsumn = $sample_lsumn
     set s_lcmc = $sample_lcmc
   end
-  alter vhold_sump dc=$s_sump
-  alter vhold_sumn dc=$s_sumn
-  alter vhold_cmc dc=$s_cmc
-  alter vhold_lsump dc=$s_lsump
-  alter vhold_lsumn dc=$s_lsumn
-  alter vhold_lcmc dc=$s_lcmc
-  let target_d = $s_outp - $s_outm
-  let target_c = ($s_outp + $s_outm)/2
-  let target_ld = $s_load_outp - $s_load_outm
-  let target_lc = ($s_load_outp + $s_load_outm)/2
-  set target_d = "$&target_d"
-  set target_c = "$&target_c"
-  set target_ld = "$&target_ld"
-  set target_lc = "$&target_lc"
-
-  * fine holds found by a chord search, which puts the outputs where the transient left them
-  set kd = 0
-  set kc = 0
-  set kld = 0
-  set klc = 0
-  set sd = 0
-  set sc = 0
-  set sld = 0
-  set slc = 0
-  let step = 0
-  while step lt 14
-    let half = $kd/2
-    let nhalf = -half
-    alter vfine_sump dc=$&half
-    alter vfine_sumn dc=$&nhalf
-    alter vfine_cmc dc=$kc
-    let half = $kld/2
-    let nhalf = -half
-    alter vfine_lsump dc=$&half
-    alter vfine_lsumn dc=$&nhalf
-    alter vfine_lcmc dc=$klc
-    op
-    let fd = v(outp) - v(outm) - $target_d
-    let fc = (v(outp) + v(outm))/2 - $target_c
-    let fld = v(load_outp) - v(load_outm) - $target_ld
-    let flc = (v(load_outp) + v(load_outm))/2 - $target_lc
-    let cm_error = abs((v(outp) + v(outm))/2 - 0.9)*1000
-    let diff_op = v(outp) - v(outm)
-    if step = 0
-      set fd0 = "$&fd"
-      set fc0 = "$&fc"
-      set fld0 = "$&fld"
-      set flc0 = "$&flc"
-    end
-
-    * slopes from one 20 uV move of each fine hold in turn
-    if step = 1
-      let slope = (fd - $fd0)/20e-6
-      set sd = "$&slope"
-    end
-    if step = 2
-      let slope = (fc - $fc0)/20e-6
-      set sc = "$&slope"
-    end
-    if step = 3
-      let slope = (fld - $fld0)/20e-6
-      set sld = "$&slope"
-    end
-    if step = 4
-      let slope = (flc - $flc0)/20e-6
-      set slc = "$&slope"
-    end
-    if step lt 4
-      let move = 20e-6*(step = 0)
-      set kd = "$&move"
-      let move = 20e-6*(step = 1)
-      set kc = "$&move"
-      let move = 20e-6*(step = 2)
-      set kld = "$&move"
-      let move = 20e-6*(step = 3)
-      set klc = "$&move"
-    end
-
-    * a knob that barely moves its output sits on a node with a dc path already, and stays put
-    if step gt 3
-      if step = 4
-        set fd = $fd0
-        set fc = $fc0
-        set fld = $fld0
-        set flc = $flc0
-        set kd = 0
-        set kc = 0
-        set kld = 0
-        set klc = 0
-      else
-        set fd = "$&fd"
-        set fc = "$&fc"
-        set fld = "$&fld"
-        set flc = "$&flc"
-      end
-      let knob = $kd - $fd/($sd + (abs($sd) le 10))*(abs($sd) gt 10)
-      set kd = "$&knob"
-      let knob = $kc - $fc/($sc + (abs($sc) le 10))*(abs($sc) gt 10)
-      set kc = "$&knob"
-      let knob = $kld - $fld/($sld + (abs($sld) le 10))*(abs($sld) gt 10)
-      set kld = "$&knob"
-      let knob = $klc - $flc/($slc + (abs($slc) le 10))*(abs($slc) gt 10)
-      set klc = "$&knob"
-    end
-    let step = step + 1
-  end
-  echo "$phase operating point: output $&diff_op V differential, common mode $&cm_error mV from vcm, fine holds $kd $kc $kld $klc V"
+  alter vbase_sump dc=$s_sump
+  alter vbase_sumn dc=$s_sumn
+  alter vbase_cmc dc=$s_cmc
+  alter vbase_lsump dc=$s_lsump
+  alter vbase_lsumn dc=$s_lsumn
+  alter vbase_lcmc dc=$s_lcmc
+  let target = $s_outp - $s_outm
+  alter vtarget_d dc=$&target
+  let target = ($s_outp + $s_outm)/2
+  alter vtarget_c dc=$&target
+  let target = $s_load_outp - $s_load_outm
+  alter vtarget_ld dc=$&target
+  let target = ($s_load_outp + $s_load_outm)/2
+  alter vtarget_lc dc=$&target
+  op
+  let cm_error = abs((v(outp) + v(outm))/2 - 0.9)*1000
+  let diff_op = v(outp) - v(outm)
+  let cmc_move = (v(cmc) - $s_cmc)*1e6
+  echo "$pname operating point: output $&diff_op V differential, common mode $&cm_error mV from vcm, cmc $&cmc_move uV from its settled voltage"
   if $&cm_error gt $worst_cm
     set worst_cm = "$&cm_error"
   end
 
   * loop gain by voltage and current injection at the ota outputs
+  save ota_outp ota_outm outp outm vinjp#branch vinjm#branch
   alter iinjp ac=0
   alter iinjm ac=0
   alter vinjp ac=0.5
@@ -248,13 +155,13 @@ foreach phase hold sample
   alter vinjp ac=0
   alter vinjm ac=0
 
-  foreach mode dm cm
-    if $mode eq dm
-      let tv = -({$dm_voltage}.v(ota_outp) - {$dm_voltage}.v(ota_outm))/({$dm_voltage}.v(outp) - {$dm_voltage}.v(outm))
-      let forward = -({$dm_current}.i(vinjp) - {$dm_current}.i(vinjm))
+  foreach mode 1 2
+    if $mode = 1
+      let tv = -({$dm_voltage}.ota_outp - {$dm_voltage}.ota_outm)/({$dm_voltage}.outp - {$dm_voltage}.outm)
+      let forward = -({$dm_current}.vinjp#branch - {$dm_current}.vinjm#branch)
     else
-      let tv = -({$cm_voltage}.v(ota_outp) + {$cm_voltage}.v(ota_outm))/({$cm_voltage}.v(outp) + {$cm_voltage}.v(outm))
-      let forward = -({$cm_current}.i(vinjp) + {$cm_current}.i(vinjm))
+      let tv = -({$cm_voltage}.ota_outp + {$cm_voltage}.ota_outm)/({$cm_voltage}.outp + {$cm_voltage}.outm)
+      let forward = -({$cm_current}.vinjp#branch + {$cm_current}.vinjm#branch)
     end
     let ti = -forward/(forward + 1)
     let gain = (tv*ti - 1)/(tv + ti + 2)
@@ -268,7 +175,6 @@ foreach phase hold sample
     let index = 1
     let margin = 0
     let crossing = 0
-    let dc_gain_db = db(magnitude[0])
     while index lt points
       if magnitude[index - 1] ge 1 & magnitude[index] lt 1
         let share = log10(magnitude[index - 1])/(log10(magnitude[index - 1]) - log10(magnitude[index]))
@@ -278,13 +184,12 @@ foreach phase hold sample
       end
       let index = index + 1
     end
-    if $mode eq dm
-      echo "{$phase}_pm_deg = $&margin"
-      echo "{$phase}_ugf_mhz = $&crossing"
-      echo "{$phase}_loop_gain_db = $&dc_gain_db"
+    if $mode = 1
+      echo "{$pname}_pm_deg = $&margin"
+      echo "{$pname}_ugf_mhz = $&crossing"
     else
-      echo "cmfb_{$phase}_pm_deg = $&margin"
-      echo "cmfb_{$phase}_ugf_mhz = $&crossing"
+      echo "cmfb_{$pname}_pm_deg = $&margin"
+      echo "cmfb_{$pname}_ugf_mhz = $&crossing"
       if $&margin lt $cmfb_pm
         set cmfb_pm = "$&margin"
       end

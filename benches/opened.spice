@@ -19,22 +19,28 @@ vinjm outm ota_outm dc 0 ac 0
 iinjp 0 outp dc 0 ac 0
 iinjm 0 outm dc 0 ac 0
 
-* holds for the nodes with no dc path: 1 Tohm and noiseless, from a coarse and a fine source in series
+* holds for the nodes with no dc path: 1 Tohm and noiseless, at the settled voltage less the output's
+* distance from its settled value, so that the operating point puts the outputs where the transient left them
+* the correction has a gain of 100, so the outputs land within a few microvolts; through 1 Tohm it acts only below about 30 kHz
 rhold_sump sump hold_sump 1e12 noisy=0
-vfine_sump hold_sump base_sump 0
-vhold_sump base_sump 0 0.9
 rhold_sumn sumn hold_sumn 1e12 noisy=0
-vfine_sumn hold_sumn base_sumn 0
-vhold_sumn base_sumn 0 0.9
 rhold_cmc cmc hold_cmc 1e12 noisy=0
-vfine_cmc hold_cmc base_cmc 0
-vhold_cmc base_cmc 0 0.9
 rhold_lsump xload.xcore.sump hold_lsump 1e12 noisy=0
-vfine_lsump hold_lsump base_lsump 0
-vhold_lsump base_lsump 0 0.9
 rhold_lsumn xload.xcore.sumn hold_lsumn 1e12 noisy=0
-vfine_lsumn hold_lsumn base_lsumn 0
-vhold_lsumn base_lsumn 0 0.9
 rhold_lcmc xload.xcore.cmc hold_lcmc 1e12 noisy=0
-vfine_lcmc hold_lcmc base_lcmc 0
-vhold_lcmc base_lcmc 0 0.9
+bhold_sump hold_sump 0 v='v(base_sump) - 50*(v(outp) - v(outm) - v(target_d))'
+bhold_sumn hold_sumn 0 v='v(base_sumn) + 50*(v(outp) - v(outm) - v(target_d))'
+bhold_cmc hold_cmc 0 v='v(base_cmc) + 100*((v(outp) + v(outm))/2 - v(target_c))'
+bhold_lsump hold_lsump 0 v='v(base_lsump) - 50*(v(load_outp) - v(load_outm) - v(target_ld))'
+bhold_lsumn hold_lsumn 0 v='v(base_lsumn) + 50*(v(load_outp) - v(load_outm) - v(target_ld))'
+bhold_lcmc hold_lcmc 0 v='v(base_lcmc) + 100*((v(load_outp) + v(load_outm))/2 - v(target_lc))'
+vbase_sump base_sump 0 0.9
+vbase_sumn base_sumn 0 0.9
+vbase_cmc base_cmc 0 0.9
+vbase_lsump base_lsump 0 0.9
+vbase_lsumn base_lsumn 0 0.9
+vbase_lcmc base_lcmc 0 0.9
+vtarget_d target_d 0 0
+vtarget_c target_c 0 0.9
+vtarget_ld target_ld 0 0
+vtarget_lc target_lc 0 0.9

@@ -1,13 +1,5 @@
 tayres output swing on a full-scale ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/clkbuf.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/bootstrap.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/caps.spice
-.include ../build/xschem/comparator.spice
-.include ../build/xschem/refsw.spice
 .include ../spice/core.spice
 .include ../spice/tayres.spice
 .param vdd=1.8
@@ -32,13 +24,8 @@ let tper = clock[6]
 
 * largest differential output from the third period on, transitions included
 let tstart = 2*tper
-let tend = 34*tper
-meas tran vmax max v(outp,outm) from=$&tstart to=$&tend
-meas tran vmin min v(outp,outm) from=$&tstart to=$&tend
-let peak = vmax
-if -vmin gt peak
-  let peak = -vmin
-end
+let output = v(outp) - v(outm)
+let peak = vecmax(abs(output)*(time ge tstart))
 echo "peak_v = $&peak"
 
 * held residues
@@ -46,7 +33,9 @@ let k = 2
 while k lt 34
   let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
-  meas tran vres find v(outp,outm) at=$&tread
+  meas tran vresp find v(outp) at=$&tread
+  meas tran vresm find v(outm) at=$&tread
+  let vres = vresp - vresm
   meas tran vbit find v(d) at=$&tbit
   echo "sample $&k residue $&vres bit $&vbit"
   let k = k + 1

@@ -1,13 +1,5 @@
 tayres residue over an input staircase
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/clkbuf.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/bootstrap.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/caps.spice
-.include ../build/xschem/comparator.spice
-.include ../build/xschem/refsw.spice
 .include ../spice/core.spice
 .include ../spice/tayres.spice
 .param vdd=1.8
@@ -46,7 +38,9 @@ while k lt 14
   let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
   let tin = k*tper + tper/2 - 20e-9
-  meas tran vres find v(outp,outm) at=$&tread
+  meas tran vresp find v(outp) at=$&tread
+  meas tran vresm find v(outm) at=$&tread
+  let vres = vresp - vresm
   meas tran vbit find v(d) at=$&tbit
   meas tran vin find v(diff) at=$&tin
   let bit = vbit gt vsupply/2

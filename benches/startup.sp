@@ -1,13 +1,5 @@
 tayres start-up from a supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../build/xschem/clkbuf.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/bootstrap.spice
-.include ../build/xschem/ota.spice
-.include ../build/xschem/cmfb.spice
-.include ../build/xschem/caps.spice
-.include ../build/xschem/comparator.spice
-.include ../build/xschem/refsw.spice
 .include ../spice/core.spice
 .include ../spice/tayres.spice
 .param vdd=1.8
@@ -37,7 +29,9 @@ let tper = clock[6]
 * the 20th hold: bit 1 and a residue of -0.2 V
 let tread = 20*tper - 5e-9
 let tbit = 19*tper + tper/2 + 10e-9
-meas tran vres find v(outp,outm) at=$&tread
+meas tran vresp find v(outp) at=$&tread
+meas tran vresm find v(outm) at=$&tread
+let vres = vresp - vresm
 meas tran vbit find v(d) at=$&tbit
 let err = abs(vres + 0.2)*1000
 if vbit lt 0.8

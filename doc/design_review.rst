@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and
+the plan. Each finding below is a case worked through the plan that fails, with its fix and the bench
+or row that now covers it. Findings R1 to R13 come from the first review. S1 and S2 come from a second
+reading of the plan, in which nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At ss, 0 C, 1.62 V a standard-threshold gate at vcm has a VGS below its threshold (body effect
+       at 0.9 V), so CF resets through tens of kilohms and the stage keeps memory of the last residue.
+       The gate to refp at 1.15 V and the CMFB gates have the same problem.
+     - serious
+     - Low-threshold transmission gates for every switch near mid-supply. The phi1a gates are
+       4/0.15 um and 8/0.35 um, 2.3 kohm at vcm at ss, 0 C, 1.62 V (limit 3 kohm).
+     - ``switches`` (rows boot_ron, refsw_ron, refsw_ron_low); ``step`` at ss_cold, whose inputs
+       alternate between the ends of the range.
+   * - R2
+     - While sampling, the OTA input common mode equals its output common mode, so the low end of the
+       output swing is set by VGS1 - VDSsat1 - VDSsat,cascode, which no bias can move. An input pair in
+       weak inversion loses this window at ss_hot. The NMOS common-source gain booster holds the input
+       drains one VGS above ground and breaks the window outright.
+     - serious
+     - Input pair with at least 0.1 V of overdrive and wide NMOS cascodes; the OTA is held to its
+       static error at a 0.5 V residue (0.40 mV) rather than to an incremental gain at the swing end.
+       The NMOS booster is dropped as a fallback.
+     - ``ota`` (row ota_static at every corner); ``step`` at ss_hot and ff_cold.
+   * - R3
+     - In an ac or .noise operating point every capacitor is open, so the OTA inputs in hold, the CMFB
+       control node and the capacitor plates float, and the margins and the hold noise come from a dead
+       amplifier.
+     - serious
+     - ``loop`` and ``noise`` first run a transient with the real clocks, then hold each floating node
+       through a noiseless 1 Tohm resistor at the voltage that puts the outputs where the transient
+       left them, and print the operating-point common mode.
+     - Rows loop_cm and noise_cm (at most 20 mV from vcm); hold margin read against the overshoot in
+       ``step``.
+   * - R4
+     - In sampling the OTA is in unity feedback into about 1.4 pF and crosses near 64 MHz, against
+       23.5 MHz in hold. A second pole placed for the hold loop leaves the sampling loop near 37
+       degrees, and the load stage's sampling loop rings through the whole measured hold.
+     - serious
+     - Sampling-loop margin is a row of its own, and the second pole is placed for the sampling
+       crossover. The CMFB margin is the worse of its two phases.
+     - ``loop`` (rows hold_pm, sample_pm, cmfb_pm).
+   * - R5
+     - With phi1 and phi1a rising together, the bottom plates step back to the input while the OTA is
+       still in its hold loop, and the step reaches the output through CS and CF without inversion,
+       to about 0.8 V differential.
+     - serious
+     - phi1a rises 2 ns before phi1 and falls 2 ns before it, and the clock buffers keep that order at
+       every switch.
+     - ``ramp`` (row swing, transitions included); ``clkbuf`` (rows clock_lead_rise,
+       clock_lead_fall).
+   * - R6
+     - The MIM mismatch of the kit gives 0.10 mV of residue error at 1 sigma, 0.31 mV at 3 sigma, which
+       the first error budget did not hold.
+     - serious
+     - Budget split again: static 0.40 mV, settling 0.10 mV, ratio mismatch 0.31 mV, injection and
+       wiring 0.10 mV, margin 0.07 mV. Each capacitor is four separate 250 fF units.
+     - ``step`` with 20 mismatch samples at typical (row settle_mismatch).
+   * - R7
+     - The first bench plan came to about 540 clock periods of simulation in CI, 36 to 63 CPU minutes,
+       before faults.
+     - serious
+     - A 32-sample ramp and short benches; faults aimed at short benches.
+     - The time of a whole CI run and of one ``ramp`` run at tt are recorded with each landing.
+   * - R8
+     - At the cap-high corners the load is about 2.1 pF, and a gm of 0.39 mS leaves a time constant of
+       11.6 ns and 1.2 mV of settling error.
+     - minor
+     - gm at least 0.5 mS into 2.1 pF at ss_hot.
+     - ``step`` at ss_hot.
+   * - R9
+     - The model and the transistors can differ by a whole bit near the comparator threshold, and the
+       model's noise alone takes 0.24 of the 0.4 mV allowed for their agreement.
+     - serious
+     - For agreement the model takes the transistor run's own bits, runs without noise, and samples at
+       the delayed instant of R11.
+     - Row agreement; model tests (the model is not built yet and stands in the open items).
+   * - R10
+     - At 10 MS/s the hold is 40 ns, and an OTA biased for 90 ns leaves about 8 mV of settling error.
+     - minor
+     - Every bias current is mirrored from ibias, which the bench scales with the sample rate.
+     - ``step`` at 10 MS/s (stretch row settle_10msps).
+   * - R11
+     - The comparator sees the bottom plate, but the charge on CS lags it through the OTA's
+       unity-feedback output resistance by 2 to 3 ns, so on a 2.4 MHz full-scale sine the bit is decided
+       on a value 27 to 39 mV away from the one held.
+     - minor
+     - The delay is a model parameter taken from block benches at each corner, and the swing budget
+       carries it.
+     - Row sndr at the slow corners (model, not built yet).
+   * - R12
+     - With CF shorted across the OTA during sampling, CF holds no charge, so the hold output carries
+       the OTA offset: a 5 mV offset gave 4.96 mV of residue error.
+     - serious
+     - While phi1a is high the output-side plate of CF is held at vcm and the OTA is in unity feedback
+       through its own gate; the plate joins the output once phi1a has fallen, so CF stores the offset.
+     - ``step`` with 20 mismatch samples (row settle_mismatch).
+   * - R13
+     - A bootstrapped 20/0.15 um switch changes its resistance by 18 to 20% from 0.4 to 1.4 V at the
+       slow corners, and its gate-to-bulk voltage reaches about 3.1 V at ff_cold.
+     - minor
+     - Flatness within 20%; the voltage rule covers gate to source, gate to drain and drain to source,
+       since the channel shields the oxide from the bulk while the switch is on.
+     - ``switches`` (rows boot_ron, boot_flat).
+   * - S1
+     - Row (1) asks for the extracted core, but settle and settle_mismatch are judged in a configuration
+       that simulates the schematic. A 1 fF difference in summing-node coupling between CS and CF adds
+       about 0.5 mV, which only an extracted core shows.
+     - serious
+     - The core is not drawn yet. Until the ``step`` bench runs on the extracted core inside the whole
+       stage with its load, settle, settle_mismatch and settle_10msps count as schematic figures only,
+       and the extracted core stands in the open items.
+     - Open item layout-core.
+   * - S2
+     - The window below vcm is smallest with fast devices at 100 C, a corner that the plan never ran.
+       A window of 0.33 V at ss_hot may shrink to 0.23 V there, under the 0.25 V a side that a 0.5 V
+       residue needs.
+     - serious
+     - The OTA static error is held at ff, 1.62 V, 100 C as well as at the four corners.
+     - ``ota`` (row ota_static_fast_hot).
