@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 80 -20 {}
+L 4 -80 60 80 60 {}
+L 4 -80 -20 -80 60 {}
+L 4 80 -20 80 60 {}
+T {@symname} -40 65 0 0 0.3 0.3 {}
+T {@name} -40 -40 0 0 0.3 0.3 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vdd dir=inout}
+L 7 80 0 100 0 {}
+T {vdd} 75 -6 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=vss dir=inout}
+L 7 80 20 100 20 {}
+T {vss} 75 14 0 1 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vin dir=in}
+L 7 -100 0 -80 0 {}
+T {vin} -75 -6 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=vout dir=out}
+L 7 80 40 100 40 {}
+T {vout} 75 34 0 1 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=clk dir=in}
+L 7 -100 20 -80 20 {}
+T {clk} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=clkb dir=in}
+L 7 -100 40 -80 40 {}
+T {clkb} -75 34 0 0 0.2 0.2 {}
