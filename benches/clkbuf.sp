@@ -33,7 +33,7 @@ let vh = v(vdd)[0] / 2
 let vlo = v(vdd)[0] * 0.1
 let vhi = v(vdd)[0] * 0.9
 
-* lead of phi1a over phi1 at every switch: true and complementary phases
+* lead of phi1a over phi1 on the true and complementary outputs
 meas tran lead_r1 trig v(p1a) val=$&vh rise=2 targ v(p1) val=$&vh rise=2
 meas tran lead_r2 trig v(p1ab) val=$&vh fall=2 targ v(p1b) val=$&vh fall=2
 meas tran lead_f1 trig v(p1a) val=$&vh fall=2 targ v(p1) val=$&vh fall=2
@@ -60,8 +60,7 @@ foreach out p1 p1b p1a p1ab p2 p2b
   end
 end
 
-* worst mismatch of the crossing of true and complementary outputs
-let skew = 0
+* crossing skew of complementary outputs
 meas tran ca1 when v(p1)=$&vh rise=2
 meas tran cb1 when v(p1b)=$&vh fall=2
 meas tran ca2 when v(p1)=$&vh fall=2
@@ -74,7 +73,7 @@ meas tran ca5 when v(p2)=$&vh rise=2
 meas tran cb5 when v(p2b)=$&vh fall=2
 meas tran ca6 when v(p2)=$&vh fall=2
 meas tran cb6 when v(p2b)=$&vh rise=2
-let skews = abs(vector(6))
+let skews = vector(6)
 let skews[0] = abs(ca1 - cb1)
 let skews[1] = abs(ca2 - cb2)
 let skews[2] = abs(ca3 - cb3)

@@ -14,7 +14,7 @@ comparator offset search, decision time and supply current
 vsup vdd 0 {vdd}
 vclk vddclk 0 {vdd}
 
-* bias: one unit device as a diode, as in the bias block
+* one bias unit as a diode, fed from the bench
 ibn 0 vbn {ibias}
 xmbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
