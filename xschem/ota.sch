@@ -1,0 +1,128 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 0 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 30 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 60 0 0 {name=p3 lab=inp}
+C {ipin.sym} -600 90 0 0 {name=p4 lab=inm}
+C {opin.sym} -600 120 0 0 {name=p5 lab=outp}
+C {opin.sym} -600 150 0 0 {name=p6 lab=outm}
+C {ipin.sym} -600 180 0 0 {name=p7 lab=cmc}
+C {ipin.sym} -600 210 0 0 {name=p8 lab=vbn}
+C {ipin.sym} -600 240 0 0 {name=p9 lab=vbcn}
+C {ipin.sym} -600 270 0 0 {name=p10 lab=vbcp}
+C {ipin.sym} -600 300 0 0 {name=p11 lab=vbp}
+T {pmos loads} -40 -760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=M7M L=2 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -650 0 1 {name=l1 sig_type=std_logic lab=ym}
+C {lab_pin.sym} -20 -680 0 0 {name=l2 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 -710 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 -680 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {long channel for output resistance, wide for a 0.17 v saturation voltage at 50 ua} 60 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -680 0 0 {name=M7P L=2 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -650 0 1 {name=l5 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 580 -680 0 0 {name=l6 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 -710 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 -680 0 1 {name=l8 sig_type=std_logic lab=vdd}
+T {pmos cascodes} -40 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M5M L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -450 0 1 {name=l9 sig_type=std_logic lab=outm}
+C {lab_pin.sym} -20 -480 0 0 {name=l10 sig_type=std_logic lab=vbcp}
+C {lab_pin.sym} 20 -510 0 1 {name=l11 sig_type=std_logic lab=ym}
+C {lab_pin.sym} 20 -480 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {wide so that outputs reach 1.15 v at 1.62 v, standard vt for its output resistance} 60 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=M5P L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -450 0 1 {name=l13 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 580 -480 0 0 {name=l14 sig_type=std_logic lab=vbcp}
+C {lab_pin.sym} 620 -510 0 1 {name=l15 sig_type=std_logic lab=yp}
+C {lab_pin.sym} 620 -480 0 1 {name=l16 sig_type=std_logic lab=vdd}
+T {nmos cascodes} -40 -360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=M3M L=0.8 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -310 0 1 {name=l17 sig_type=std_logic lab=outm}
+C {lab_pin.sym} -20 -280 0 0 {name=l18 sig_type=std_logic lab=vbcn}
+C {lab_pin.sym} 20 -250 0 1 {name=l19 sig_type=std_logic lab=xm}
+C {lab_pin.sym} 20 -280 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {wide, near weak inversion, so that its saturation voltage stays near 0.1 v} 60 -290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M3P L=0.8 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -310 0 1 {name=l21 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 580 -280 0 0 {name=l22 sig_type=std_logic lab=vbcn}
+C {lab_pin.sym} 620 -250 0 1 {name=l23 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 620 -280 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {input pair} -40 -160 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M1P L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -110 0 1 {name=l25 sig_type=std_logic lab=xm}
+C {lab_pin.sym} -20 -80 0 0 {name=l26 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 20 -50 0 1 {name=l27 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 20 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {0.15 v overdrive at 50 ua keeps vgs high for the low output window, gm above 0.5 ms at ss_hot} 60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M1M L=1 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -110 0 1 {name=l29 sig_type=std_logic lab=xp}
+C {lab_pin.sym} 580 -80 0 0 {name=l30 sig_type=std_logic lab=inm}
+C {lab_pin.sym} 620 -50 0 1 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
+T {tail: seven units on vbn, three on cmc} -40 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 110 0 1 {name=l33 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 140 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 170 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 140 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {the 4/1 unit that vbn is defined for} 60 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 140 0 0 {name=MT2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 110 0 1 {name=l37 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 140 140 0 0 {name=l38 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 170 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 140 0 1 {name=l40 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 140 0 0 {name=MT3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 110 0 1 {name=l41 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 300 140 0 0 {name=l42 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 170 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 140 0 1 {name=l44 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 140 0 0 {name=MT4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 110 0 1 {name=l45 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 460 140 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 170 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 140 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 140 0 0 {name=MT5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 110 0 1 {name=l49 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 140 0 0 {name=l50 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 170 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 140 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 140 0 0 {name=MT6 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 110 0 1 {name=l53 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 780 140 0 0 {name=l54 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 170 0 1 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 140 0 1 {name=l56 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 140 0 0 {name=MT7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 110 0 1 {name=l57 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 940 140 0 0 {name=l58 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 170 0 1 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 140 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l61 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 300 0 0 {name=l62 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 20 330 0 1 {name=l63 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 300 0 1 {name=l64 sig_type=std_logic lab=vss}
+T {cmfb share, 30 percent of the tail} 60 290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 300 0 0 {name=MC2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 270 0 1 {name=l65 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 140 300 0 0 {name=l66 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 180 330 0 1 {name=l67 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 300 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 300 0 0 {name=MC3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 270 0 1 {name=l69 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 300 300 0 0 {name=l70 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 340 330 0 1 {name=l71 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 300 0 1 {name=l72 sig_type=std_logic lab=vss}
+C {parax_cap.sym} 900 -620 0 0 {name=Cwoutp gnd=vss value=15f m=1}
+C {lab_pin.sym} 900 -630 0 1 {name=l73 sig_type=std_logic lab=outp}
+T {estimate: output wiring} 940 -630 0 0 0.2 0.2 {}
+C {parax_cap.sym} 900 -560 0 0 {name=Cwoutm gnd=vss value=15f m=1}
+C {lab_pin.sym} 900 -570 0 1 {name=l74 sig_type=std_logic lab=outm}
+C {parax_cap.sym} 900 -400 0 0 {name=Cwxp gnd=vss value=5f m=1}
+C {lab_pin.sym} 900 -410 0 1 {name=l75 sig_type=std_logic lab=xp}
+T {estimate: cascode source wiring} 940 -410 0 0 0.2 0.2 {}
+C {parax_cap.sym} 900 -340 0 0 {name=Cwxm gnd=vss value=5f m=1}
+C {lab_pin.sym} 900 -350 0 1 {name=l76 sig_type=std_logic lab=xm}
