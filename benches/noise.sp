@@ -25,9 +25,9 @@ let tper = clock[6]
 let vsupply = @vdd_dut[dc]
 set vsupply = "$&vsupply"
 
-* settle with the real clocks: end of the third hold, then end of the fourth sampling phase
-let thold = 3*tper - 20e-9
-let tsample = 3.5*tper - 10e-9
+* settle with the real clocks: end of the fourth hold, then end of the fifth sampling phase
+let thold = 4*tper - 20e-9
+let tsample = 4.5*tper - 10e-9
 let tstop = tsample + 1e-9
 tran 0.1n $&tstop
 meas tran settled find v(outp) at=$&thold

@@ -7,13 +7,13 @@ tayres output swing on a full-scale ramp
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
 .include supplies.spice
 
-* ramp from -1 V to +1 V over 32 periods after two periods at -1 V
-vdiff diff 0 pwl(0 -1 {2*tper} -1 {34*tper} 1)
+* ramp from -1 V to +1 V over 32 periods after three periods at -1 V
+vdiff diff 0 pwl(0 -1 {3*tper} -1 {35*tper} 1)
 einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-.tran 0.1n {34*tper}
+.tran 0.1n {35*tper}
 .save v(outp) v(outm) v(d) v(diff)
 
 .control
@@ -22,15 +22,15 @@ run
 let clock = @vphi1_src[pulse]
 let tper = clock[6]
 
-* largest differential output from the third period on, transitions included
-let tstart = 2*tper
+* largest differential output from the fourth period on, transitions included
+let tstart = 3*tper
 let output = v(outp) - v(outm)
 let peak = vecmax(abs(output)*(time ge tstart))
 echo "peak_v = $&peak"
 
 * held residues
-let k = 2
-while k lt 34
+let k = 3
+while k lt 35
   let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
   meas tran vresp find v(outp) at=$&tread

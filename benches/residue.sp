@@ -7,19 +7,19 @@ tayres residue over an input staircase
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
 .include supplies.spice
 
-* staircase, one input a period after two periods of warm-up
-vdiff diff 0 pwl(0 0.2 {2*tper} 0.2
-+ {2*tper+1n} -0.99 {3*tper} -0.99 {3*tper+1n} -0.75 {4*tper} -0.75
-+ {4*tper+1n} -0.5 {5*tper} -0.5 {5*tper+1n} -0.3 {6*tper} -0.3
-+ {6*tper+1n} -0.12 {7*tper} -0.12 {7*tper+1n} -0.01 {8*tper} -0.01
-+ {8*tper+1n} 0.015 {9*tper} 0.015 {9*tper+1n} 0.12 {10*tper} 0.12
-+ {10*tper+1n} 0.3 {11*tper} 0.3 {11*tper+1n} 0.5 {12*tper} 0.5
-+ {12*tper+1n} 0.75 {13*tper} 0.75 {13*tper+1n} 0.99 {14*tper} 0.99)
+* staircase, one input a period after three periods of warm-up
+vdiff diff 0 pwl(0 0.2 {3*tper} 0.2
++ {3*tper+1n} -0.99 {4*tper} -0.99 {4*tper+1n} -0.75 {5*tper} -0.75
++ {5*tper+1n} -0.5 {6*tper} -0.5 {6*tper+1n} -0.3 {7*tper} -0.3
++ {7*tper+1n} -0.12 {8*tper} -0.12 {8*tper+1n} -0.01 {9*tper} -0.01
++ {9*tper+1n} 0.015 {10*tper} 0.015 {10*tper+1n} 0.12 {11*tper} 0.12
++ {11*tper+1n} 0.3 {12*tper} 0.3 {12*tper+1n} 0.5 {13*tper} 0.5
++ {13*tper+1n} 0.75 {14*tper} 0.75 {14*tper+1n} 0.99 {15*tper} 0.99)
 einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-.tran 0.1n {14*tper}
+.tran 0.1n {15*tper}
 .save v(outp) v(outm) v(d) v(diff) i(vdd_dut)
 
 .control
@@ -33,8 +33,8 @@ let vsupply = @vdd_dut[dc]
 * an input beyond 20 mV must give the bit of its sign; closer in, the chosen bit is judged
 let worst = 0
 let bit_errors = 0
-let k = 2
-while k lt 14
+let k = 3
+while k lt 15
   let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
   let tin = k*tper + tper/2 - 20e-9
@@ -57,8 +57,8 @@ while k lt 14
 end
 
 * supply power of the stage under test alone
-let tstart = 2*tper
-let tend = 14*tper
+let tstart = 3*tper
+let tend = 15*tper
 meas tran idd avg i(vdd_dut) from=$&tstart to=$&tend
 let power = -idd*vsupply*1000
 echo "error_mv = $&worst"

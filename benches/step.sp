@@ -8,15 +8,15 @@ xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayre
 .include supplies.spice
 
 * full-scale steps: the input alternates between the ends of the range every period
-vdiff diff 0 pwl(0 -0.99 {tper} -0.99
-+ {tper+1n} 0.99 {2*tper} 0.99 {2*tper+1n} -0.99 {3*tper} -0.99
-+ {3*tper+1n} 0.99 {4*tper} 0.99 {4*tper+1n} -0.99 {5*tper} -0.99
-+ {5*tper+1n} 0.99 {6*tper} 0.99)
+vdiff diff 0 pwl(0 0.99 {tper} 0.99
++ {tper+1n} -0.99 {2*tper} -0.99 {2*tper+1n} 0.99 {3*tper} 0.99
++ {3*tper+1n} -0.99 {4*tper} -0.99 {4*tper+1n} 0.99 {5*tper} 0.99
++ {5*tper+1n} -0.99 {6*tper} -0.99 {6*tper+1n} 0.99 {7*tper} 0.99)
 einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-.tran 0.1n {6*tper}
+.tran 0.1n {7*tper}
 .save v(outp) v(outm) v(d) v(diff)
 
 .control
@@ -26,10 +26,10 @@ let clock = @vphi1_src[pulse]
 let tper = clock[6]
 let vsupply = @vdd_dut[dc]
 
-* residue at the fall of phi2a, after each step
+* residue at the fall of phi2a, after each step, from the fourth period on
 let worst = 0
-let k = 2
-while k lt 6
+let k = 3
+while k lt 7
   let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
   let tin = k*tper + tper/2 - 20e-9

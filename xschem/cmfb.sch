@@ -24,10 +24,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -480 0 0 {name=CSM model=cap_mim_m3_1 W=9.
 C {lab_pin.sym} 300 -510 0 1 {name=l3 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 300 -450 0 1 {name=l4 sig_type=std_logic lab=cmc}
 T {refresh set a: charged on p1, across the outputs on p2} -40 -380 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CRAP model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -300 0 0 {name=CRAP model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -330 0 1 {name=l5 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 0 -270 0 1 {name=l6 sig_type=std_logic lab=bap}
-T {100 ff: half the sense capacitor, refreshed in both phases} 40 -310 0 0 0.2 0.2 {}
+T {200 ff, equal to the sense capacitor: the control node takes half its error each phase} 40 -310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -180 0 0 {name=MN1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -210 0 1 {name=l7 sig_type=std_logic lab=tap}
 C {lab_pin.sym} 180 -180 0 0 {name=l8 sig_type=std_logic lab=p1}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 520 10 0 1 {name=l27 sig_type=std_logic lab=bap}
 C {lab_pin.sym} 480 40 0 0 {name=l28 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 520 70 0 1 {name=l29 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 520 40 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=CRAM model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=CRAM model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=l31 sig_type=std_logic lab=tam}
 C {lab_pin.sym} 900 -270 0 1 {name=l32 sig_type=std_logic lab=bam}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 -180 0 0 {name=MN5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 1380 40 0 0 {name=l54 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1420 70 0 1 {name=l55 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1420 40 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {refresh set b: charged on p2, across the outputs on p1} -40 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CRBP model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 220 0 0 {name=CRBP model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 190 0 1 {name=l57 sig_type=std_logic lab=tbp}
 C {lab_pin.sym} 0 250 0 1 {name=l58 sig_type=std_logic lab=bbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 340 0 0 {name=MN9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 520 530 0 1 {name=l79 sig_type=std_logic lab=bbp}
 C {lab_pin.sym} 480 560 0 0 {name=l80 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 520 590 0 1 {name=l81 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 520 560 0 1 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 220 0 0 {name=CRBM model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 220 0 0 {name=CRBM model=cap_mim_m3_1 W=9.6 L=9.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 190 0 1 {name=l83 sig_type=std_logic lab=tbm}
 C {lab_pin.sym} 900 250 0 1 {name=l84 sig_type=std_logic lab=bbm}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 340 0 0 {name=MN13 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
