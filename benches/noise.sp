@@ -123,6 +123,7 @@ foreach phase 1 2
   alter vtarget_ld dc=$&target
   let target = ($s_load_outp + $s_load_outm)/2
   alter vtarget_lc dc=$&target
+  alter vgain dc=1e4
   op
   let cm_error = abs((v(outp) + v(outm))/2 - 0.9)*1000
   let diff_op = v(outp) - v(outm)

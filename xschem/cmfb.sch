@@ -54,7 +54,7 @@ C {lab_pin.sym} 220 10 0 1 {name=l23 sig_type=std_logic lab=bap}
 C {lab_pin.sym} 180 40 0 0 {name=l24 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 220 70 0 1 {name=l25 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 220 40 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {nmos alone: vbcm and cmc sit near 0.7 v, where a pmos has no drive} 260 30 0 0 0.2 0.2 {}
+T {lvt transmission gates here too: an nmos alone stops conducting once cmc rises above about 1.1 v, and the loop then locks up} 260 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 40 0 0 {name=MN4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 10 0 1 {name=l27 sig_type=std_logic lab=bap}
 C {lab_pin.sym} 480 40 0 0 {name=l28 sig_type=std_logic lab=p2}
@@ -160,3 +160,43 @@ C {lab_pin.sym} 1420 530 0 1 {name=l105 sig_type=std_logic lab=bbm}
 C {lab_pin.sym} 1380 560 0 0 {name=l106 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1420 590 0 1 {name=l107 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1420 560 0 1 {name=l108 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 40 0 0 {name=MP3C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 370 10 0 1 {name=l201 sig_type=std_logic lab=bap}
+C {lab_pin.sym} 330 40 0 0 {name=l202 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 370 70 0 1 {name=l203 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 370 40 0 1 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 40 0 0 {name=MP4C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 670 10 0 1 {name=l205 sig_type=std_logic lab=bap}
+C {lab_pin.sym} 630 40 0 0 {name=l206 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 670 70 0 1 {name=l207 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 670 40 0 1 {name=l208 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 40 0 0 {name=MP7C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1270 10 0 1 {name=l209 sig_type=std_logic lab=bam}
+C {lab_pin.sym} 1230 40 0 0 {name=l210 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1270 70 0 1 {name=l211 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1270 40 0 1 {name=l212 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 40 0 0 {name=MP8C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1570 10 0 1 {name=l213 sig_type=std_logic lab=bam}
+C {lab_pin.sym} 1530 40 0 0 {name=l214 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1570 70 0 1 {name=l215 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1570 40 0 1 {name=l216 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 560 0 0 {name=MP11C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 370 530 0 1 {name=l217 sig_type=std_logic lab=bbp}
+C {lab_pin.sym} 330 560 0 0 {name=l218 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 370 590 0 1 {name=l219 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 370 560 0 1 {name=l220 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 560 0 0 {name=MP12C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 670 530 0 1 {name=l221 sig_type=std_logic lab=bbp}
+C {lab_pin.sym} 630 560 0 0 {name=l222 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 670 590 0 1 {name=l223 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 670 560 0 1 {name=l224 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 560 0 0 {name=MP15C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1270 530 0 1 {name=l225 sig_type=std_logic lab=bbm}
+C {lab_pin.sym} 1230 560 0 0 {name=l226 sig_type=std_logic lab=p2b}
+C {lab_pin.sym} 1270 590 0 1 {name=l227 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1270 560 0 1 {name=l228 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 560 0 0 {name=MP16C L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1570 530 0 1 {name=l229 sig_type=std_logic lab=bbm}
+C {lab_pin.sym} 1530 560 0 0 {name=l230 sig_type=std_logic lab=p1b}
+C {lab_pin.sym} 1570 590 0 1 {name=l231 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1570 560 0 1 {name=l232 sig_type=std_logic lab=vdd}
