@@ -18,7 +18,7 @@ C {lab_pin.sym} 20 -450 0 1 {name=l1 sig_type=std_logic lab=pd}
 C {lab_pin.sym} -20 -480 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -510 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -480 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {a fifth of the ota load at the same density and drain voltage} 60 -490 0 0 0.2 0.2 {}
+T {a tenth of the ota load at the same density and drain voltage} 60 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -360 0 0 {name=MP0C L=0.5 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l5 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 -360 0 0 {name=l6 sig_type=std_logic lab=vbcp}

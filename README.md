@@ -71,7 +71,7 @@ On a fresh machine with the tools below, from a clone:
     make         # netlists the schematics and runs the residue bench at typical
     make test    # signoff run on every configuration in signoff/, then the open items
 
-`make test` is what `.ci/run` calls. The last line of each `signoff run` is its verdict: only
+`make test` is what `.ci/run` calls; on 8 cores the whole of `.ci/run` takes about 25 minutes, most of it in the 32-sample ramp and the 20 mismatch samples of the step bench. The last line of each `signoff run` is its verdict: only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending, which `make test` prints.
 
