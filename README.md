@@ -28,8 +28,8 @@ Every figure below is from a run of `signoff` on the schematic (transistors with
 estimated wire loads and estimated MIM bottom-plate parasitics). Nothing here is from an extracted
 layout or from the model yet: both are open items. The run is named in the last column.
 
-All figures come from one `signoff run signoff/tayres.toml` (run 2 of the first cut, on 8 cores),
-worst case over the corners listed. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold
+All figures come from `signoff run signoff/tayres.toml` as `make test` runs it on the schematic; the
+run inside `.ci/run` on a clean clone gave the same figures. Each is the worst case over the corners listed. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold
 (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes.
 
 | Row | Limit | Worst value | Where | Status |
