@@ -2,11 +2,13 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= sky130A
 export PDK
+PYTHON_EXE ?= python3
 
 LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test residue signoff clean
+.PHONY: all netlists test residue signoff crossings clean
+.PHONY: layout layout-png
 
 all: residue
 
@@ -17,17 +19,35 @@ residue: netlists
 	signoff sim signoff/tayres.toml residue --corner tt
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-test: netlists
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+test: netlists layout
+	@status=0; python3 -m unittest discover -s tests -v || status=1; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true; \
 	exit $$status
 
+# outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
+crossings: netlists layout
+	python3 benches/crossings.py
+
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# the drawn core, flat, from the kit's device generators
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@
+
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build

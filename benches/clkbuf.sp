@@ -33,56 +33,54 @@ let vh = v(vdd)[0] / 2
 let vlo = v(vdd)[0] * 0.1
 let vhi = v(vdd)[0] * 0.9
 
+* second crossing of each output at 10, 50 and 90% of the supply, both ways, named as rise_vh_p1
+* crossings are interpolated from the vectors, because meas would print each one
+let last = length(time) - 1
+let index = vector(last)
+foreach out p1 p1b p1a p1ab p2 p2b
+  let signal = v({$out})
+  foreach level vlo vh vhi
+    let above = signal ge {$level}
+    let rises = above[1,last]*(1 - above[0,last - 1])
+    let falls = above[0,last - 1]*(1 - above[1,last])
+    foreach sense rise fall
+      let edges = {$sense}s
+      let first = last - vecmax(edges*(last - index))
+      let next = last - vecmax(edges*(index gt first)*(last - index))
+      if next ge last
+        echo "$out has no second $sense through $level"
+        let next = missing_crossing_voids_the_run
+      end
+      let {$sense}_{$level}_{$out} = time[next] + ({$level} - signal[next])*(time[next + 1] - time[next])/(signal[next + 1] - signal[next])
+    end
+  end
+end
+
 * lead of phi1a over phi1 on the true and complementary outputs
-meas tran lead_r1 trig v(p1a) val=$&vh rise=2 targ v(p1) val=$&vh rise=2
-meas tran lead_r2 trig v(p1ab) val=$&vh fall=2 targ v(p1b) val=$&vh fall=2
-meas tran lead_f1 trig v(p1a) val=$&vh fall=2 targ v(p1) val=$&vh fall=2
-meas tran lead_f2 trig v(p1ab) val=$&vh rise=2 targ v(p1b) val=$&vh rise=2
-let lead_rise = lead_r1
-if lead_r2 < lead_rise
-  let lead_rise = lead_r2
-end
-let lead_fall = lead_f1
-if lead_f2 < lead_fall
-  let lead_fall = lead_f2
-end
+let lead_rise = min(rise_vh_p1 - rise_vh_p1a, fall_vh_p1b - fall_vh_p1ab)
+let lead_fall = min(fall_vh_p1 - fall_vh_p1a, rise_vh_p1b - rise_vh_p1ab)
 
 * worst 10 to 90% edge
 let edge = 0
 foreach out p1 p1b p1a p1ab p2 p2b
-  meas tran up trig v($out) val=$&vlo rise=2 targ v($out) val=$&vhi rise=2
-  meas tran down trig v($out) val=$&vhi fall=2 targ v($out) val=$&vlo fall=2
-  if up > edge
-    let edge = up
-  end
-  if down > edge
-    let edge = down
-  end
+  let up = rise_vhi_{$out} - rise_vlo_{$out}
+  let down = fall_vlo_{$out} - fall_vhi_{$out}
+  let edge = max(edge, max(up, down))
 end
 
 * crossing skew of complementary outputs
-meas tran ca1 when v(p1)=$&vh rise=2
-meas tran cb1 when v(p1b)=$&vh fall=2
-meas tran ca2 when v(p1)=$&vh fall=2
-meas tran cb2 when v(p1b)=$&vh rise=2
-meas tran ca3 when v(p1a)=$&vh rise=2
-meas tran cb3 when v(p1ab)=$&vh fall=2
-meas tran ca4 when v(p1a)=$&vh fall=2
-meas tran cb4 when v(p1ab)=$&vh rise=2
-meas tran ca5 when v(p2)=$&vh rise=2
-meas tran cb5 when v(p2b)=$&vh fall=2
-meas tran ca6 when v(p2)=$&vh fall=2
-meas tran cb6 when v(p2b)=$&vh rise=2
-let skews = vector(6)
-let skews[0] = abs(ca1 - cb1)
-let skews[1] = abs(ca2 - cb2)
-let skews[2] = abs(ca3 - cb3)
-let skews[3] = abs(ca4 - cb4)
-let skews[4] = abs(ca5 - cb5)
-let skews[5] = abs(ca6 - cb6)
-let skew = vecmax(skews)
+let skew = 0
+foreach out p1 p1a p2
+  let skew = max(skew, max(abs(rise_vh_{$out} - fall_vh_{$out}b), abs(fall_vh_{$out} - rise_vh_{$out}b)))
+end
 
-meas tran iavg avg vsup#branch from=200n to=400n
+* supply current over the second period
+let charge = integ(i(vsup))
+let next = floor(mean(time lt 200n)*length(time) + 0.5)
+let share = (200n - time[next - 1])/(time[next] - time[next - 1])
+let qstart = charge[next - 1] + share*(charge[next] - charge[next - 1])
+let iavg = (charge[last] - qstart)/(time[last] - 200n)
+
 let lead_rise_ns = lead_rise * 1e9
 let lead_fall_ns = lead_fall * 1e9
 let edge_ns = edge * 1e9

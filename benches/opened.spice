@@ -5,7 +5,12 @@ xbias vdd_dut 0 ibias_dut vbn vbcn vbcp vbp vbcm bias
 xbootp vdd_dut 0 inp botp p1 p1b bootstrap
 xbootm vdd_dut 0 inm botm p1 p1b bootstrap
 xota vdd_dut 0 sump sumn ota_outp ota_outm cmc vbn vbcn vbcp vbp ota
-xnetwork vdd_dut 0 botp botm outp outm sump sumn cmc vcm p1 p1b p1a p1ab p2 p2b vbcm core_network
+xcaps botp botm sumn sump fbp fbm 0 caps
+xcmfb vdd_dut 0 outp outm cmc vcm vbcm p1 p1b p2 p2b cmfb
+xgates vdd_dut 0 sump_gate sumn_gate outp outm fbp fbm vcm p1a p1ab core_gates
+xsensep sump_gate sump charge_sump charge_sense
+xsensen sumn_gate sumn charge_sumn charge_sense
+.include core_wires.spice
 xcomparator vdd_dut 0 botp botm p1a p1ab d db vbn comparator
 xrefp vdd_dut 0 botp refp refm p2 p2b d db refsw
 xrefm vdd_dut 0 botm refp refm p2 p2b db d refsw
@@ -66,3 +71,14 @@ vtarget_d target_d 0 0
 vtarget_c target_c 0 0.9
 vtarget_ld target_ld 0 0
 vtarget_lc target_lc 0 0.9
+
+* charge through a unity-feedback gate into its summing node, as v(charge) = q/csense
+* phi1a leaves exactly this charge on the node, whether it sits on cs, cf, the ota's gate or the wiring,
+* so the noise bench reads the sampled charge here rather than from the capacitor plates
+* rsense gives the integrator a dc path, with its pole near 0.02 Hz
+.subckt charge_sense gate island charge
+vsense gate island 0
+fsense 0 charge vsense 1
+csense charge 0 1p
+rsense charge 0 1e13 noisy=0
+.ends charge_sense

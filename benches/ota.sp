@@ -40,49 +40,71 @@ cshm shm 0 1
 
 .control
 set num_threads=1
-save v(outpa) v(outma) i(vshp) i(vddla)
+save v(vid) v(outpa) v(outma) i(vshp) i(vddla)
 
 * gain against swing and static error at a 0.5 v residue
+* crossings are interpolated from the vectors, because meas would print each one
+* each crossing is searched outward from zero input, because at the crossing ss, 1.98 V, 0 C some sweep
+* points beyond 1 V of output fall onto a false solution with both outputs near the supply
 dc vid -1.5m 1.5m 3u
 let vod = v(outpa) - v(outma)
 let gain = deriv(vod)
-meas dc vid_0 when vod=0
-meas dc vid_p when vod=0.5
-meas dc vid_m when vod=-0.5
-let err_p = 0.5/0.47*(vid_p - vid_0)*1000
-let err_m = 0.5/0.47*(vid_0 - vid_m)*1000
+let sweep = v(vid)
+let points = length(sweep)
+let index = vector(points)
+let middle = floor(mean(sweep lt 0)*points + 0.5)
+let vid_at = vector(9)
+let gain_at = vector(9)
+let slot = 0
+foreach level 0 0.2 -0.2 0.4 -0.4 0.5 -0.5 0.6 -0.6
+  if $level ge 0
+    let start = vecmax((vod lt $level)*(index le middle)*index)
+    let next = points - vecmax((vod ge $level)*(index gt start)*(points - index))
+  else
+    let start = points - vecmax((vod gt $level)*(index ge middle)*(points - index))
+    let next = vecmax((vod le $level)*(index lt start)*index) + 1
+  end
+  if next lt 1 | next ge points
+    echo "the output does not cross $level V in the sweep"
+    let next = missing_crossing_voids_the_run
+  end
+  let share = ($level - vod[next - 1])/(vod[next] - vod[next - 1])
+  if share lt 0 | share gt 1
+    echo "no crossing of $level V found next to the middle of the sweep"
+    let share = missing_crossing_voids_the_run
+  end
+  let vid_at[slot] = sweep[next - 1] + share*(sweep[next] - sweep[next - 1])
+  let gain_at[slot] = gain[next - 1] + share*(gain[next] - gain[next - 1])
+  let slot = slot + 1
+end
+let err_p = 0.5/0.47*(vid_at[5] - vid_at[0])*1000
+let err_m = 0.5/0.47*(vid_at[0] - vid_at[6])*1000
 let static_error = max(err_p, err_m)
+let gain0 = db(gain_at[0])
+let gain100 = db(min(gain_at[1], gain_at[2]))
+let gain200 = db(min(gain_at[3], gain_at[4]))
+let gain250 = db(min(gain_at[5], gain_at[6]))
+let gain300 = db(min(gain_at[7], gain_at[8]))
 echo "static_error_mv = $&static_error"
-meas dc a_0 find gain when vod=0
-let gain0 = db(a_0)
 echo "gain_db_0 = $&gain0"
-meas dc a_p250 find gain when vod=0.5
-meas dc a_m250 find gain when vod=-0.5
-let gain250 = db(min(a_p250, a_m250))
 echo "gain_db_250 = $&gain250"
-meas dc a_p100 find gain when vod=0.2
-meas dc a_m100 find gain when vod=-0.2
-meas dc a_p200 find gain when vod=0.4
-meas dc a_m200 find gain when vod=-0.4
-meas dc a_p300 find gain when vod=0.6
-meas dc a_m300 find gain when vod=-0.6
-let gain100 = db(min(a_p100, a_m100))
-let gain200 = db(min(a_p200, a_m200))
-let gain300 = db(min(a_p300, a_m300))
 echo "gain_db_100 = $&gain100"
 echo "gain_db_200 = $&gain200"
 echo "gain_db_300 = $&gain300"
 
 * supply current of ota and bias at zero input
-meas dc idd find i(vddla) at=0
+let share = -sweep[middle - 1]/(sweep[middle] - sweep[middle - 1])
+let idd = i(vddla)[middle - 1] + share*(i(vddla)[middle] - i(vddla)[middle - 1])
 let current = -idd*1e6
 echo "current_ua = $&current"
 
 * gm per side
 ac dec 10 1e3 1e6
+let freq = real(frequency)
 let gmside = 2*mag(i(vshp))
-meas ac gm_a find gmside at=1e4
-let gm = gm_a*1000
+let next = floor(mean(freq lt 1e4)*length(freq) + 0.5)
+let share = (1e4 - freq[next - 1])/(freq[next] - freq[next - 1])
+let gm = (gmside[next - 1] + share*(gmside[next] - gmside[next - 1]))*1000
 echo "gm_ms = $&gm"
 .endc
 .end

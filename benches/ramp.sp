@@ -28,15 +28,18 @@ let output = v(outp) - v(outm)
 let peak = vecmax(abs(output)*(time ge tstart))
 echo "peak_v = $&peak"
 
-* held residues
+* held residues, interpolated from the vectors, because meas would print each one
+let points = length(time)
 let k = 3
 while k lt 35
   let tread = (k + 1)*tper - 5e-9
+  let next = floor(mean(time lt tread)*points + 0.5)
+  let share = (tread - time[next - 1])/(time[next] - time[next - 1])
+  let vres = output[next - 1] + share*(output[next] - output[next - 1])
   let tbit = k*tper + tper/2 + 10e-9
-  meas tran vresp find v(outp) at=$&tread
-  meas tran vresm find v(outm) at=$&tread
-  let vres = vresp - vresm
-  meas tran vbit find v(d) at=$&tbit
+  let next = floor(mean(time lt tbit)*points + 0.5)
+  let share = (tbit - time[next - 1])/(time[next] - time[next - 1])
+  let vbit = v(d)[next - 1] + share*(v(d)[next] - v(d)[next - 1])
   echo "sample $&k residue $&vres bit $&vbit"
   let k = k + 1
 end

@@ -30,19 +30,26 @@ let tper = clock[6]
 let vsupply = @vdd_dut[dc]
 
 * residue at the fall of phi2a, bit in mid-hold
+* values between time points are interpolated from the vectors, because meas would print each one
 * an input beyond 20 mV must give the bit of its sign; closer in, the chosen bit is judged
+let output = v(outp) - v(outm)
+let points = length(time)
 let worst = 0
 let bit_errors = 0
 let k = 3
 while k lt 15
   let tread = (k + 1)*tper - 5e-9
+  let next = floor(mean(time lt tread)*points + 0.5)
+  let share = (tread - time[next - 1])/(time[next] - time[next - 1])
+  let vres = output[next - 1] + share*(output[next] - output[next - 1])
   let tbit = k*tper + tper/2 + 10e-9
+  let next = floor(mean(time lt tbit)*points + 0.5)
+  let share = (tbit - time[next - 1])/(time[next] - time[next - 1])
+  let vbit = v(d)[next - 1] + share*(v(d)[next] - v(d)[next - 1])
   let tin = k*tper + tper/2 - 20e-9
-  meas tran vresp find v(outp) at=$&tread
-  meas tran vresm find v(outm) at=$&tread
-  let vres = vresp - vresm
-  meas tran vbit find v(d) at=$&tbit
-  meas tran vin find v(diff) at=$&tin
+  let next = floor(mean(time lt tin)*points + 0.5)
+  let share = (tin - time[next - 1])/(time[next] - time[next - 1])
+  let vin = v(diff)[next - 1] + share*(v(diff)[next] - v(diff)[next - 1])
   let bit = vbit gt vsupply/2
   let err = abs(vres - vin + 0.5*(2*bit - 1))*1000
   if abs(vin) gt 0.02 & bit ne (vin gt 0)
@@ -56,10 +63,13 @@ while k lt 15
   let k = k + 1
 end
 
-* supply power of the stage under test alone
+* supply power of the stage under test alone, from the running integral of its current
 let tstart = 3*tper
-let tend = 15*tper
-meas tran idd avg i(vdd_dut) from=$&tstart to=$&tend
+let charge = integ(i(vdd_dut))
+let next = floor(mean(time lt tstart)*points + 0.5)
+let share = (tstart - time[next - 1])/(time[next] - time[next - 1])
+let qstart = charge[next - 1] + share*(charge[next] - charge[next - 1])
+let idd = (charge[points - 1] - qstart)/(time[points - 1] - tstart)
 let power = -idd*vsupply*1000
 echo "error_mv = $&worst"
 echo "bit_errors = $&bit_errors"

@@ -27,12 +27,17 @@ let clock = @vphi1_src[pulse]
 let tper = clock[6]
 
 * the 20th hold: bit 1 and a residue of -0.2 V
+* values between time points are interpolated from the vectors, because meas would print each one
+let output = v(outp) - v(outm)
+let points = length(time)
 let tread = 20*tper - 5e-9
+let next = floor(mean(time lt tread)*points + 0.5)
+let share = (tread - time[next - 1])/(time[next] - time[next - 1])
+let vres = output[next - 1] + share*(output[next] - output[next - 1])
 let tbit = 19*tper + tper/2 + 10e-9
-meas tran vresp find v(outp) at=$&tread
-meas tran vresm find v(outm) at=$&tread
-let vres = vresp - vresm
-meas tran vbit find v(d) at=$&tbit
+let next = floor(mean(time lt tbit)*points + 0.5)
+let share = (tbit - time[next - 1])/(time[next] - time[next - 1])
+let vbit = v(d)[next - 1] + share*(v(d)[next] - v(d)[next - 1])
 let err = abs(vres + 0.2)*1000
 if vbit lt 0.8
   let err = 1000

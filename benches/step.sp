@@ -2,6 +2,14 @@ tayres settling after full-scale steps
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/core.spice
 .include ../spice/tayres.spice
+
+* the undrawn leaves, for a configuration that lists only the core's cells; where they are listed,
+* signoff drops these copies
+.include ../build/xschem/bootstrap.spice
+.include ../build/xschem/comparator.spice
+.include ../build/xschem/refsw.spice
+.include ../build/xschem/clkbuf.spice
+.include ../build/xschem/bias.spice
 .param vdd=1.8
 .include harness.spice
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
@@ -26,29 +34,56 @@ let clock = @vphi1_src[pulse]
 let tper = clock[6]
 let vsupply = @vdd_dut[dc]
 
-* residue at the fall of phi2a, after each step, from the fourth period on
+* residue at the fall of phi2a and 60 ns after phi2 rises, after each step, from the fourth period on
+* values between time points are interpolated from the vectors, because meas would print each one
+let output = v(outp) - v(outm)
+let points = length(time)
+let hold = tper/2 - 10e-9
 let worst = 0
+let worst_60ns = 0
 let k = 3
 while k lt 7
-  let tread = (k + 1)*tper - 5e-9
   let tbit = k*tper + tper/2 + 10e-9
+  let next = floor(mean(time lt tbit)*points + 0.5)
+  let share = (tbit - time[next - 1])/(time[next] - time[next - 1])
+  let vbit = v(d)[next - 1] + share*(v(d)[next] - v(d)[next - 1])
   let tin = k*tper + tper/2 - 20e-9
-  meas tran vresp find v(outp) at=$&tread
-  meas tran vresm find v(outm) at=$&tread
-  let vres = vresp - vresm
-  meas tran vbit find v(d) at=$&tbit
-  meas tran vin find v(diff) at=$&tin
+  let next = floor(mean(time lt tin)*points + 0.5)
+  let share = (tin - time[next - 1])/(time[next] - time[next - 1])
+  let vin = v(diff)[next - 1] + share*(v(diff)[next] - v(diff)[next - 1])
   let bit = vbit gt vsupply/2
-  let err = abs(vres - vin + 0.5*(2*bit - 1))*1000
+  let ideal = vin - 0.5*(2*bit - 1)
+  let tread = (k + 1)*tper - 5e-9
+  let next = floor(mean(time lt tread)*points + 0.5)
+  let share = (tread - time[next - 1])/(time[next] - time[next - 1])
+  let vres = output[next - 1] + share*(output[next] - output[next - 1])
+  let err = abs(vres - ideal)*1000
+  let err_60ns = 0
+  if hold gt 60e-9
+    let t60 = k*tper + tper/2 + 65e-9
+    let next = floor(mean(time lt t60)*points + 0.5)
+    let share = (t60 - time[next - 1])/(time[next] - time[next - 1])
+    let vres_60ns = output[next - 1] + share*(output[next] - output[next - 1])
+    let err_60ns = abs(vres_60ns - ideal)*1000
+  end
   if bit ne (vin gt 0)
     let err = 1000
+    let err_60ns = 1000
   end
-  echo "sample $&k vin $&vin bit $&bit residue $&vres error $&err mV"
+  echo "sample $&k vin $&vin bit $&bit residue $&vres error $&err mV, 60 ns into the hold $&err_60ns mV"
   if err gt worst
     let worst = err
+  end
+  if err_60ns gt worst_60ns
+    let worst_60ns = err_60ns
   end
   let k = k + 1
 end
 echo "error_mv = $&worst"
+
+* the hold is 40 ns at 10 MS/s, so the 60 ns point exists only at the slower rates
+if hold gt 60e-9
+  echo "error_60ns_mv = $&worst_60ns"
+end
 .endc
 .end

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and
 the plan. Each finding below is a case worked through the plan that fails, with its fix and the bench
 or row that now covers it. Findings R1 to R13 come from the first review. S1 and S2 come from a second
-reading of the plan, in which nothing was simulated.
+reading of the plan, in which nothing was simulated. F1 to F10 come from a review of the first cut on the
+schematic and from a fresh reading of the changed plan.
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +120,11 @@ reading of the plan, in which nothing was simulated.
        that simulates the schematic. A 1 fF difference in summing-node coupling between CS and CF adds
        about 0.5 mV, which only an extracted core shows.
      - serious
-     - The core is not drawn yet. Until the ``step`` bench runs on the extracted core inside the whole
-       stage with its load, settle, settle_mismatch and settle_10msps count as schematic figures only,
-       and the extracted core stands in the open items.
-     - Open item layout-core.
+     - The core is drawn, and every whole-stage bench of signoff/tayres.toml simulates its extraction
+       (capacitance only). signoff/core.toml judges the settle rows on the extracted core with DRC and
+       LVS.
+     - ``signoff run signoff/core.toml`` (rows settle, settle_10msps, coupling_sumn, coupling_sump);
+       rows settle and settle_mismatch of signoff/tayres.toml.
    * - S2
      - The window below vcm is smallest with fast devices at 100 C, a corner that the plan never ran.
        A window of 0.33 V at ss_hot may shrink to 0.23 V there, under the 0.25 V a side that a 0.5 V
@@ -130,3 +132,72 @@ reading of the plan, in which nothing was simulated.
      - serious
      - The OTA static error is held at ff, 1.62 V, 100 C as well as at the four corners.
      - ``ota`` (row ota_static_fast_hot).
+   * - F1
+     - Row (4) read 0.365 mV against 0.3 mV on the first cut. The OTA's thermal noise dominates both
+       phases because each phase integrates it over the loop bandwidth into about 2 pF, and the hold
+       figure counted the load copy's own sampling noise and the output voltage to 10 GHz.
+     - serious
+     - The row counts the stage's own devices, with the load copy's and the bench's shares printed
+       beside it, and the hold figure is the charge that the load copy samples. CS = CF = 1.5 pF, the
+       OTA's current and widths times 1.5.
+     - ``noise`` (row noise, with its per-source lines); row power.
+   * - F2
+     - At ss_hot the step error fell with about 8 ns to 2 mV and then much more slowly, ending the hold
+       at 0.46 mV against 0.16 mV of OTA static error.
+     - serious
+     - The slow part was the NMOS cascode bias recovering from the common-mode kick at each phase
+       change, which modulated the OTA's gain. Its branch now carries 20 uA (failure note "Slow
+       settling tail from the NMOS cascode bias").
+     - ``step`` prints error_60ns_mv beside error_mv (rows settle, settle_mismatch).
+   * - F3
+     - The decks printed intermediate measures many times, so signoff's table carried stray figures.
+     - minor
+     - Each bench prints each of its figures once.
+     - signoff's table of figures in every run.
+   * - F4
+     - The comparator's decision time was held at typical only, from two mismatch samples.
+     - minor
+     - A ``decision`` bench without mismatch, held at every corner.
+     - ``decision`` (row decision_corners).
+   * - F5
+     - A clock period of the stage with its load took about 22 s on a loaded machine, and the first
+       landing's CI took 31 minutes before the extracted core and the faults.
+     - minor
+     - CI time is recorded at each landing.
+     - The time of ``.ci/run`` in each closing note.
+   * - F6
+     - Growing the capacitors by 1.5 while only the OTA's gm follows slows any part of the settling
+       set by an unscaled element, such as the phi1a gates or the bias diodes.
+     - serious
+     - The phi1a and plate gates scale with the capacitors (6/0.15 um and 12/0.35 um), and so does
+       the cascode bias branch.
+     - ``step`` at ss_hot before and after the resize (error_60ns_mv).
+   * - F7
+     - A coupling equal on both sides between the summing node and the output sits beside CF
+       uncharged and lowers the gain, so mirroring alone does not bound the wiring error.
+     - serious
+     - The summing node's coupling on the CS side minus that on the CF side (the output counted with
+       CF) is read from the extracted netlist and bounded at 0.2 fF.
+     - ``layout/coupling.py`` on the extracted core, with its figures in the README; rows settle and
+       settle_mismatch on the extracted core.
+   * - F8
+     - The sampled noise was computed over the plates of CS and CF alone, but the frozen charge also
+       sits on the OTA's gate and the summing-node wiring.
+     - serious
+     - The ``noise`` bench measures the frozen charge directly.
+     - ``noise`` (row noise).
+   * - F9
+     - A configuration gives a deck only the cells it lists, so a whole-stage deck judged in the
+       core's configuration would find the undrawn leaves undefined.
+     - serious
+     - The whole-stage decks include the undrawn leaves' netlists themselves, and signoff/core.toml
+       lists ``ota``, ``cmfb`` and ``caps`` beside the drawn ``core``.
+     - ``signoff run signoff/core.toml``.
+   * - F10
+     - ``loop`` and ``noise`` build the stage from its blocks, so no ``core`` instance is there for the
+       extraction to replace, and they would lose every wire estimate once the core's schematics drop
+       theirs.
+     - serious
+     - Their estimates live in a bench-side file that the opened stage includes, and their rows are
+       schematic figures.
+     - Rows hold_pm, sample_pm, cmfb_pm and noise, labelled as schematic figures in the README.

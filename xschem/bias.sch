@@ -64,29 +64,29 @@ C {lab_pin.sym} 980 -200 0 0 {name=l33 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1020 -170 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {denser than the unit so that vbcm covers the tail's loss at low drain voltage} 1060 -210 0 0 0.2 0.2 {}
-T {vbcn: cascode replica on a triode device} 1460 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MP3 L=2 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbcn: cascode replica on a triode device, 20 ua} 1460 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MP3 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l36 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1480 -480 0 0 {name=l37 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -510 0 1 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1520 -480 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=MP3C L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -360 0 0 {name=MP3C L=0.5 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l40 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 1480 -360 0 0 {name=l41 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 1520 -390 0 1 {name=l42 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1520 -360 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MN3 L=0.8 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MN3 L=0.8 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -230 0 1 {name=l44 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 1480 -200 0 0 {name=l45 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 1520 -170 0 1 {name=l46 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1520 -200 0 1 {name=l47 sig_type=std_logic lab=vss}
-T {ota nmos cascode at the same density} 1560 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MN3T L=7 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ota nmos cascode at the same density; 20 ua so that vbcn recovers from the phase-change kick within the hold} 1560 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -80 0 0 {name=MN3T L=7 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -110 0 1 {name=l48 sig_type=std_logic lab=n3}
 C {lab_pin.sym} 1480 -80 0 0 {name=l49 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 1520 -50 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 -80 0 1 {name=l51 sig_type=std_logic lab=vss}
-T {triode drop near 0.45 v for the input pair drain} 1560 -90 0 0 0.2 0.2 {}
+T {4 um wide to keep clear of the narrow-width threshold shift; the drop it gives leaves the widest low output window at ss_hot} 1560 -90 0 0 0.2 0.2 {}
 T {vbcp: pmos cascode replica under a triode device} 1960 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -480 0 0 {name=MP4T L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -450 0 1 {name=l52 sig_type=std_logic lab=p4}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {cs, inp side: four 250 fF units} -40 -80 0 0 0.3 0.3 {}
+T {cs, inp side: six 250 fF units} -40 -80 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Ccsp1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=botp}
@@ -17,10 +17,7 @@ C {lab_pin.sym} 240 30 0 0 {name=l6 sig_type=std_logic lab=botp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=Ccsp4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 0 {name=l7 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 360 30 0 0 {name=l8 sig_type=std_logic lab=botp}
-C {parax_cap.sym} 520 40 0 0 {name=Cpcsp gnd=vss value=16f m=1}
-C {lab_pin.sym} 520 30 0 0 {name=l9 sig_type=std_logic lab=botp}
-T {estimate: metal3 bottom plate to substrate, 4 fF a unit} 540 40 0 0 0.2 0.2 {}
-T {cf, inp side: four 250 fF units} -40 120 0 0 0.3 0.3 {}
+T {cf, inp side: six 250 fF units} -40 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Ccfp1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l10 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 0 230 0 0 {name=l11 sig_type=std_logic lab=fbp}
@@ -33,10 +30,7 @@ C {lab_pin.sym} 240 230 0 0 {name=l15 sig_type=std_logic lab=fbp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 200 0 0 {name=Ccfp4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 170 0 0 {name=l16 sig_type=std_logic lab=sumn}
 C {lab_pin.sym} 360 230 0 0 {name=l17 sig_type=std_logic lab=fbp}
-C {parax_cap.sym} 520 240 0 0 {name=Cpcfp gnd=vss value=16f m=1}
-C {lab_pin.sym} 520 230 0 0 {name=l18 sig_type=std_logic lab=fbp}
-T {estimate: metal3 bottom plate to substrate, 4 fF a unit} 540 240 0 0 0.2 0.2 {}
-T {cs, inm side: four 250 fF units} -40 320 0 0 0.3 0.3 {}
+T {cs, inm side: six 250 fF units} -40 320 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=Ccsm1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l19 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 430 0 0 {name=l20 sig_type=std_logic lab=botm}
@@ -49,10 +43,7 @@ C {lab_pin.sym} 240 430 0 0 {name=l24 sig_type=std_logic lab=botm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 400 0 0 {name=Ccsm4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 370 0 0 {name=l25 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 360 430 0 0 {name=l26 sig_type=std_logic lab=botm}
-C {parax_cap.sym} 520 440 0 0 {name=Cpcsm gnd=vss value=16f m=1}
-C {lab_pin.sym} 520 430 0 0 {name=l27 sig_type=std_logic lab=botm}
-T {estimate: metal3 bottom plate to substrate, 4 fF a unit} 540 440 0 0 0.2 0.2 {}
-T {cf, inm side: four 250 fF units} -40 520 0 0 0.3 0.3 {}
+T {cf, inm side: six 250 fF units} -40 520 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=Ccfm1 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l28 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 0 630 0 0 {name=l29 sig_type=std_logic lab=fbm}
@@ -65,17 +56,8 @@ C {lab_pin.sym} 240 630 0 0 {name=l33 sig_type=std_logic lab=fbm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 360 600 0 0 {name=Ccfm4 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 570 0 0 {name=l34 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 360 630 0 0 {name=l35 sig_type=std_logic lab=fbm}
-C {parax_cap.sym} 520 640 0 0 {name=Cpcfm gnd=vss value=16f m=1}
-C {lab_pin.sym} 520 630 0 0 {name=l36 sig_type=std_logic lab=fbm}
-T {estimate: metal3 bottom plate to substrate, 4 fF a unit} 540 640 0 0 0.2 0.2 {}
-C {parax_cap.sym} 700 30 0 0 {name=Cwsumn gnd=vss value=8f m=1}
-C {lab_pin.sym} 700 20 0 0 {name=l37 sig_type=std_logic lab=sumn}
-T {estimate: metal4 route to the ota gate} 720 30 0 0 0.2 0.2 {}
-C {parax_cap.sym} 700 430 0 0 {name=Cwsump gnd=vss value=8f m=1}
-C {lab_pin.sym} 700 420 0 0 {name=l38 sig_type=std_logic lab=sump}
-T {estimate: metal4 route to the ota gate} 720 430 0 0 0.2 0.2 {}
 T {unit 11.03 um square: 250 fF at 2 fF/um2 with 0.15 um edge growth} -40 -200 0 0 0.3 0.3 {}
-T {1 pF a capacitor keeps sampled kT/C at 0.10 mV differential at 100 C} -40 -170 0 0 0.3 0.3 {}
+T {1.5 pF a capacitor: sampled kT/C 0.08 mV differential at 100 C, and the ota noise integrated into it falls with it} -40 -170 0 0 0.3 0.3 {}
 T {top plates on the summing nodes, which the bottom plates then shield} -40 -140 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=botp}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=botm}
@@ -84,3 +66,28 @@ C {iopin.sym} -300 90 0 0 {name=p4 lab=sump}
 C {iopin.sym} -300 120 0 0 {name=p5 lab=fbp}
 C {iopin.sym} -300 150 0 0 {name=p6 lab=fbm}
 C {iopin.sym} -300 180 0 0 {name=p7 lab=vss}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 0 0 0 {name=Ccsp5 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -30 0 0 {name=l1000 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 480 30 0 0 {name=l1001 sig_type=std_logic lab=botp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=Ccsp6 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l1002 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 600 30 0 0 {name=l1003 sig_type=std_logic lab=botp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 200 0 0 {name=Ccfp5 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 170 0 0 {name=l1004 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 480 230 0 0 {name=l1005 sig_type=std_logic lab=fbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=Ccfp6 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 170 0 0 {name=l1006 sig_type=std_logic lab=sumn}
+C {lab_pin.sym} 600 230 0 0 {name=l1007 sig_type=std_logic lab=fbp}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 400 0 0 {name=Ccsm5 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 370 0 0 {name=l1008 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 480 430 0 0 {name=l1009 sig_type=std_logic lab=botm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=Ccsm6 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l1010 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 600 430 0 0 {name=l1011 sig_type=std_logic lab=botm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=Ccfm5 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 570 0 0 {name=l1012 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 480 630 0 0 {name=l1013 sig_type=std_logic lab=fbm}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=Ccfm6 model=cap_mim_m3_1 W=11.03 L=11.03 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l1014 sig_type=std_logic lab=sump}
+C {lab_pin.sym} 600 630 0 0 {name=l1015 sig_type=std_logic lab=fbm}

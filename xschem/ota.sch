@@ -16,54 +16,54 @@ C {ipin.sym} -600 240 0 0 {name=p9 lab=vbcn}
 C {ipin.sym} -600 270 0 0 {name=p10 lab=vbcp}
 C {ipin.sym} -600 300 0 0 {name=p11 lab=vbp}
 T {pmos loads} -40 -760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=M7M L=2 W=240 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -680 0 0 {name=M7M L=2 W=360 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -650 0 1 {name=l1 sig_type=std_logic lab=ym}
 C {lab_pin.sym} -20 -680 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -710 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 -680 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {long channel for output resistance, wide for a 0.17 v saturation voltage at 100 ua} 60 -690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -680 0 0 {name=M7P L=2 W=240 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {long channel for output resistance, wide for a 0.17 v saturation voltage at 150 ua} 60 -690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -680 0 0 {name=M7P L=2 W=360 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -650 0 1 {name=l5 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 580 -680 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 -710 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 -680 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {pmos cascodes} -40 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M5M L=0.5 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=M5M L=0.5 W=180 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -450 0 1 {name=l9 sig_type=std_logic lab=outm}
 C {lab_pin.sym} -20 -480 0 0 {name=l10 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 20 -510 0 1 {name=l11 sig_type=std_logic lab=ym}
 C {lab_pin.sym} 20 -480 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {wide so that outputs reach 1.15 v at 1.62 v, standard vt for its output resistance} 60 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=M5P L=0.5 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -480 0 0 {name=M5P L=0.5 W=180 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -450 0 1 {name=l13 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 -480 0 0 {name=l14 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 620 -510 0 1 {name=l15 sig_type=std_logic lab=yp}
 C {lab_pin.sym} 620 -480 0 1 {name=l16 sig_type=std_logic lab=vdd}
 T {nmos cascodes} -40 -360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=M3M L=0.8 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -280 0 0 {name=M3M L=0.8 W=180 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -310 0 1 {name=l17 sig_type=std_logic lab=outm}
 C {lab_pin.sym} -20 -280 0 0 {name=l18 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 20 -250 0 1 {name=l19 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 20 -280 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {wide, near weak inversion, so that its saturation voltage stays near 0.1 v} 60 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M3P L=0.8 W=120 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M3P L=0.8 W=180 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -310 0 1 {name=l21 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 580 -280 0 0 {name=l22 sig_type=std_logic lab=vbcn}
 C {lab_pin.sym} 620 -250 0 1 {name=l23 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 620 -280 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {input pair} -40 -160 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M1P L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -80 0 0 {name=M1P L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -110 0 1 {name=l25 sig_type=std_logic lab=xm}
 C {lab_pin.sym} -20 -80 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -50 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {0.15 v overdrive at 100 ua keeps vgs high for the low output window; the current is set by settling at ss_cold} 60 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M1M L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {0.15 v overdrive at 150 ua keeps vgs high for the low output window; the current is set by settling at ss_cold} 60 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M1M L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l29 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 580 -80 0 0 {name=l30 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 620 -50 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {tail: fourteen units on vbn, six on cmc} -40 60 0 0 0.3 0.3 {}
+T {tail: twenty-one units on vbn, nine on cmc} -40 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 140 0 0 {name=l34 sig_type=std_logic lab=vbn}
@@ -116,16 +116,6 @@ C {lab_pin.sym} 340 270 0 1 {name=l69 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 300 0 0 {name=l70 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 340 330 0 1 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 300 0 1 {name=l72 sig_type=std_logic lab=vss}
-C {parax_cap.sym} 900 -620 0 0 {name=Cwoutp gnd=vss value=25f m=1}
-C {lab_pin.sym} 900 -630 0 1 {name=l73 sig_type=std_logic lab=outp}
-T {estimate: output wiring} 940 -630 0 0 0.2 0.2 {}
-C {parax_cap.sym} 900 -560 0 0 {name=Cwoutm gnd=vss value=25f m=1}
-C {lab_pin.sym} 900 -570 0 1 {name=l74 sig_type=std_logic lab=outm}
-C {parax_cap.sym} 900 -400 0 0 {name=Cwxp gnd=vss value=8f m=1}
-C {lab_pin.sym} 900 -410 0 1 {name=l75 sig_type=std_logic lab=xp}
-T {estimate: cascode source wiring} 940 -410 0 0 0.2 0.2 {}
-C {parax_cap.sym} 900 -340 0 0 {name=Cwxm gnd=vss value=8f m=1}
-C {lab_pin.sym} 900 -350 0 1 {name=l76 sig_type=std_logic lab=xm}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MT8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 1 {name=l301 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 220 0 0 {name=l302 sig_type=std_logic lab=vbn}
@@ -176,3 +166,54 @@ C {lab_pin.sym} 340 350 0 1 {name=l337 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 380 0 0 {name=l338 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 340 410 0 1 {name=l339 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 380 0 1 {name=l340 sig_type=std_logic lab=vss}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 540 0 0 {name=MT15 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l1000 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 540 0 0 {name=l1001 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 570 0 1 {name=l1002 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 540 0 1 {name=l1003 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 540 0 0 {name=MT16 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 510 0 1 {name=l1004 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 140 540 0 0 {name=l1005 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 570 0 1 {name=l1006 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 540 0 1 {name=l1007 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 540 0 0 {name=MT17 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 510 0 1 {name=l1008 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 300 540 0 0 {name=l1009 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 570 0 1 {name=l1010 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 540 0 1 {name=l1011 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 480 540 0 0 {name=MT18 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 510 0 1 {name=l1012 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 460 540 0 0 {name=l1013 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 570 0 1 {name=l1014 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 540 0 1 {name=l1015 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 640 540 0 0 {name=MT19 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 510 0 1 {name=l1016 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 540 0 0 {name=l1017 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 570 0 1 {name=l1018 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 540 0 1 {name=l1019 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 540 0 0 {name=MT20 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 510 0 1 {name=l1020 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 780 540 0 0 {name=l1021 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 570 0 1 {name=l1022 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 540 0 1 {name=l1023 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 960 540 0 0 {name=MT21 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 510 0 1 {name=l1024 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 940 540 0 0 {name=l1025 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 980 570 0 1 {name=l1026 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 980 540 0 1 {name=l1027 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 460 0 0 {name=MC7 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l1028 sig_type=std_logic lab=tail}
+C {lab_pin.sym} -20 460 0 0 {name=l1029 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 20 490 0 1 {name=l1030 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 460 0 1 {name=l1031 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 160 460 0 0 {name=MC8 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 430 0 1 {name=l1032 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 140 460 0 0 {name=l1033 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 180 490 0 1 {name=l1034 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 180 460 0 1 {name=l1035 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 320 460 0 0 {name=MC9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 430 0 1 {name=l1036 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 300 460 0 0 {name=l1037 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 340 490 0 1 {name=l1038 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 460 0 1 {name=l1039 sig_type=std_logic lab=vss}

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+"""Summing-node coupling in the extracted core: CS side minus CF side, in fF."""
+import os
+import re
+import sys
+
+SIDES = {
+    "sumn": ({"botp"}, {"fbp", "outp"}),
+    "sump": ({"botm"}, {"fbm", "outm"}),
+}
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[afpnum])?f?", text.lower())
+    if not match:
+        raise ValueError(f"unreadable capacitance {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def lines_of(path, cell):
+    lines = []
+    with open(path) as netlist:
+        for line in netlist:
+            line = line.strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+
+    # only the cell's own subcircuit, where the netlist has one
+    inside = None
+    body = []
+    for line in lines:
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            inside = fields[1] if len(fields) > 1 else ""
+        elif fields[0].lower() == ".ends":
+            inside = None
+        elif inside == cell:
+            body.append(line)
+    has_cell = any(l.split()[0].lower() == ".subckt" and l.split()[1:2] == [cell] for l in lines)
+    return body if has_cell else lines
+
+
+def couplings_of(path, cell="core"):
+    couplings = {}
+    for line in lines_of(path, cell):
+        fields = line.split()
+        if fields[0][0] in "cC" and len(fields) >= 4:
+            pair = frozenset(fields[1:3])
+            couplings[pair] = couplings.get(pair, 0.0) + value(fields[3]) * 1e15
+    return couplings
+
+
+def balance(couplings):
+    results = {}
+    for node, (cs_nets, cf_nets) in SIDES.items():
+        touching = {pair: c for pair, c in couplings.items() if node in pair}
+        if not touching:
+            raise ValueError(f"{node} has no capacitance")
+
+        def side(nets):
+            return sum(c for pair, c in touching.items() if len(pair) == 2 and pair - {node} <= nets)
+
+        results[node] = (side(cs_nets), side(cf_nets), sum(touching.values()))
+    return results
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST", "build/extracted/core.spice")
+    try:
+        results = balance(couplings_of(path))
+    except OSError as error:
+        print(f"coupling: cannot read {path}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ValueError as error:
+        print(f"coupling: {path}: {error}", file=sys.stderr)
+        return 1
+    for node, (cs, cf, total) in results.items():
+        print(f"{node}: CS side {cs:.3f} fF, CF side {cf:.3f} fF, difference {cs - cf:+.3f} fF")
+    for node, (cs, cf, total) in results.items():
+        print(f"{node}_imbalance_ff = {abs(cs - cf):.4f}")
+        print(f"{node}_wiring_ff = {total:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

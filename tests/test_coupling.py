@@ -1,0 +1,66 @@
+import io
+import os
+import sys
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+here = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(here, "..", "layout"))
+import coupling  # noqa: E402
+
+cases = os.path.join(here, "cases")
+
+
+def run(name):
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        status = coupling.main(["coupling", os.path.join(cases, name)])
+    return status, out.getvalue(), err.getvalue()
+
+
+def figures(text):
+    return {k.strip(): float(v) for k, v in (line.split("=") for line in text.splitlines() if " = " in line)}
+
+
+class KnownNetlist(unittest.TestCase):
+    def test_sides_and_totals(self):
+        status, out, _ = run("coupling_known.spice")
+        self.assertEqual(status, 0)
+        found = figures(out)
+        self.assertAlmostEqual(found["sumn_imbalance_ff"], 0.2, places=4)
+        self.assertAlmostEqual(found["sump_imbalance_ff"], 0.2, places=4)
+        self.assertAlmostEqual(found["sumn_wiring_ff"], 13.8, places=3)
+        self.assertAlmostEqual(found["sump_wiring_ff"], 2.6, places=3)
+
+    def test_sign_in_both_orders(self):
+        result = coupling.balance(coupling.couplings_of(os.path.join(cases, "coupling_known.spice")))
+        cs, cf, _ = result["sumn"]
+        self.assertGreater(cs, cf)
+        cs, cf, _ = result["sump"]
+        self.assertLess(cs, cf)
+
+    def test_other_cell_is_ignored(self):
+        result = coupling.balance(coupling.couplings_of(os.path.join(cases, "coupling_known.spice")))
+        self.assertAlmostEqual(result["sumn"][0], 2.0, places=6)
+
+
+class BadInput(unittest.TestCase):
+    def test_missing_file(self):
+        status, _, err = run("no_such_netlist.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("cannot read", err)
+
+    def test_missing_node(self):
+        status, out, err = run("coupling_no_sump.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("sump", err)
+        self.assertNotIn(" = ", out)
+
+    def test_garbled_value(self):
+        status, _, err = run("coupling_garbled.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("unreadable", err)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -24,45 +24,85 @@ logic, so there is no logic bench or flow.
 
 ## Results
 
-Every figure below is from a run of `signoff` on the schematic (transistors with junction areas,
-estimated wire loads and estimated MIM bottom-plate parasitics). Nothing here is from an extracted
-layout or from the model yet: both are open items. The run is named in the last column.
+The figures below come from two runs of `signoff`, as `make test` runs them: `signoff run
+signoff/tayres.toml` (the whole stage at every corner) and `signoff run signoff/core.toml` (the drawn
+core: DRC, LVS, extraction and row (1)). In both, the core (OTA, CMFB, CS and CF with their gates) is
+the layout extracted by Magic with capacitance only, and the other blocks are their schematics with
+junction areas and estimated wire loads. `loop` and `noise` open the stage inside, so they build it
+from the core's blocks on the schematic, with the core's wire estimates in a bench-side file; their
+rows are schematic figures. Nothing here comes from the model yet. Each figure is the worst over the
+corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V,
+0 C), with slow and fast passives at the extremes.
 
-All figures come from `signoff run signoff/tayres.toml` as `make test` runs it on the schematic; the
-run inside `.ci/run` on a clean clone gave the same figures. Each is the worst case over the corners listed. Corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold
-(1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes.
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.650 mV | tt | extracted core | met |
+| function: the same at every corner | at most 0.98 mV | 0.789 mV | ff_cold | extracted core | met |
+| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.771 mV | ff_cold | extracted core (both configurations) | met |
+| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.994 mV | tt | extracted core | open, attempt 1 |
+| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core | met |
+| (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ss_cold | schematic | met |
+| sample_pm: sampling-loop phase margin | at least 60 deg | 78.2 deg | ss_cold | schematic | met |
+| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.6 deg | ff_cold | schematic | met |
+| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.255 mV (sampling 0.214, hold 0.139) | tt, 100 C | schematic | met |
+| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.25 mV | tt | schematic | met |
+| (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core | met |
+| (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model | open: no model yet |
+| agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model | open: no model yet |
+| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.543 mV | ff_cold | extracted core | met |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.850 mV | tt | extracted core | met, gates nothing |
 
-| Row | Limit | Worst value | Where | Status |
+Rows of the project's own, from the same runs:
+
+| Row | Limit | Worst value | Where | Source |
 |---|---|---|---|---|
-| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.268 mV | tt | met |
-| function: the same at every corner | at most 0.98 mV | 0.437 mV | ss_hot | met |
-| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.457 mV | ss_hot | met on the schematic; the row asks for the extracted core, not drawn yet |
-| settle_mismatch: mean + 3 sigma, 20 samples | at most 0.98 mV | 0.669 mV | tt | met on the schematic, as above |
-| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.546 V | ff_cold | met |
-| (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ff_cold | met |
-| sample_pm: sampling-loop phase margin | at least 60 deg | 75.9 deg | ss_cold | met |
-| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 89.8 deg | ff_cold | met |
-| (4) noise: input-referred, .noise estimate with sampled kT/C | at most 0.3 mV | 0.365 mV | tt, 100 C | open |
-| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.25 mV | tt | met |
-| (6) power: supply power of the stage | at most 0.8 mW | 0.442 mW | tt | met |
-| (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | open: no model yet |
-| agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | open: no model yet |
-| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.138 mV | ss_cold | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 1.07 mV | tt | printed, gates nothing |
+| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.028 fF | every corner (one netlist) | extracted core |
+| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 18.5 mV | tt, 100 C | schematic |
+| boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic |
+| refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic |
+| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.149 mV | ss_hot | schematic |
+| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.168 mV | ff, 1.62 V, 100 C | schematic |
+| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.99 ns | tt | schematic |
+| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.66 ns | tt | schematic |
+| decision_corners: the same without mismatch | at most 3 ns | 1.70 ns | ss_cold | schematic |
 
-Rows of the project's own, from the same run:
+Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
+current through the unity-feedback gates, and in hold it is the charge that the load copy samples at
+the fall of phi2a. The shares that are printed beside it and not counted are the load copy's own
+devices (0.185 mV in hold, 0.001 mV in sampling) and the bench's sources (0.013 mV in sampling). The figure is an estimate from `.noise`
+in each frozen phase, because ngspice has no periodic noise analysis.
 
-| Row | Limit | Worst value | Where |
-|---|---|---|---|
-| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 12.4 mV | tt, 100 C |
-| boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot |
-| refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot |
-| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.163 mV | ss_hot |
-| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.159 mV | ff, 1.62 V, 100 C |
-| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.99 ns | tt |
-| decision: comparator decision for 1 mV past its offset | at most 3 ns | 0.66 ns | tt, 2 samples |
+Open items, listed in signoff/pending with their reasons: settle_mismatch, which the extracted core
+misses by 0.014 mV (attempt 1, failure note "Mismatch settling on the extracted core (attempt 1)"),
+rows (7) sndr and agreement, the model, the datasheet and the planted fault that moves a figure of the
+model. The 10 MS/s stretch row is met at
+tt on the extracted core; outside CI, `make crossings` found it missed at fast devices, 100 C and
+1.62 V and at slow devices with fast passives (doc/crossings.rst).
 
-The open rows and the parts not built yet are listed in signoff/pending, with their reasons.
+Planted faults, each a patch that signoff applies to a copy: tests/faults/clkbuf_phi1a_from_phi1.patch
+(the phi1a buffer chain fed from phi1) turns clock_lead_rise from met to missed, and
+tests/faults/core_cf_column_on_sump.patch (one CF column of the array on the other summing node) fails
+the core's LVS. Both are caught in the runs above.
+
+## Layout of the core
+
+![core layout](doc/core_layout.png)
+
+`make layout` runs layout/core.tcl in Magic and writes build/layout/core.gds, 154.4 x 204.2 um. CS and
+CF share one array of 8 x 3 units of 250 fF inside a ring of 26 dummy units on vss. Every capacitor
+has two columns placed symmetrically about the array's centre (CSp, CFp, CSm, CFm, CFm, CSm, CFp, CSp),
+and the top plates are the summing nodes. The OTA sits on the array's axis below it, with its input
+pair in ABBA order over BAAB, and the phi1a, plate and CMFB gates sit in mirrored banks on each side.
+From the extracted netlist (`python3 layout/coupling.py`, held by rows coupling_sumn and coupling_sump):
+
+| Summing node | Wiring capacitance | CS side minus CF side |
+|---|---|---|
+| sumn | 202.5 fF | +0.028 fF |
+| sump | 200.3 fF | +0.025 fF |
+
+About 66 fF of each node's wiring is Magic's count of the metal4 contact over each unit's bottom plate,
+equal on the CS and CF sides. The balance rests on a trim of the CS columns' bottom-plate straps in
+layout/core.tcl (`trim`), which must be tuned again after any change near the summing nodes.
 
 ## Use
 
@@ -71,13 +111,19 @@ On a fresh machine with the tools below, from a clone:
     make         # netlists the schematics and runs the residue bench at typical
     make test    # signoff run on every configuration in signoff/, then the open items
 
-`make test` is what `.ci/run` calls; on 8 cores the whole of `.ci/run` takes about 25 minutes, most of it in the 32-sample ramp and the 20 mismatch samples of the step bench. The last line of each `signoff run` is its verdict: only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
-signoff/pending, which `make test` prints.
+`make test` is what `.ci/run` calls. It runs the tests of the project's own measurements
+(`python3 -m unittest` on tests/), draws the core (`make layout`), then runs `signoff run` on
+signoff/core.toml and signoff/tayres.toml and prints the open items. In the work tree on 8 cores the
+two runs took about 2.5 and 17 minutes; the ramp and the 20 mismatch samples of the step bench, on the
+extracted core, are the longest. The last line of each `signoff run` is its verdict: only SIGNOFF PASS
+is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges that the four corners do not reach, and writes doc/crossings.rst.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs the benches at each
-corner and judges every row), `xschem`, `ngspice`, and the sky130A kit under `$PDK_ROOT` (default
-/opt/pdk).
+corner, checks DRC, LVS and extraction of the drawn core, and judges every row), `xschem`, `ngspice`,
+`magic`, `netgen` and `klayout`, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
 
 ## Files
 
@@ -85,9 +131,11 @@ corner and judges every row), `xschem`, `ngspice`, and the sky130A kit under `$P
 |---|---|
 | xschem/ | leaf schematics and symbols (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`), and the xschemrc |
 | spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates) and `tayres.spice` (the whole stage) |
-| benches/ | ngspice decks, one a bench, and the shared stimulus |
-| signoff/ | `tayres.toml`, the locked `tayres.limits.toml`, and `pending` |
-| doc/ | design review, design notes and failure notes |
+| layout/ | `core.tcl` (the core in Magic), `coupling.py` (summing-node coupling of the extraction), `png.py` (the layout picture) |
+| benches/ | ngspice decks, one a bench, the shared stimulus, and `crossings.py` with its corners |
+| signoff/ | `tayres.toml` and `core.toml`, the locked `tayres.limits.toml` and `core.limits.toml`, and `pending` |
+| tests/ | tests of the coupling measurement, their cases, and the planted faults (faults/) |
+| doc/ | design review, the crossings record, failure notes and the layout picture |
 
 ## Ports
 
