@@ -14,8 +14,8 @@ all: residue
 
 netlists: $(NETLISTS)
 
-# main job: the residue bench at the typical corner
-residue: netlists
+# main job: the residue bench at the typical corner, with the core drawn and extracted
+residue: netlists layout
 	signoff sim signoff/tayres.toml residue --corner tt
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off

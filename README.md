@@ -108,7 +108,7 @@ layout/core.tcl (`trim`), which must be tuned again after any change near the su
 
 On a fresh machine with the tools below, from a clone:
 
-    make         # netlists the schematics and runs the residue bench at typical
+    make         # netlists the schematics, draws the core and runs the residue bench at typical
     make test    # signoff run on every configuration in signoff/, then the open items
 
 `make test` is what `.ci/run` calls. It runs the tests of the project's own measurements
