@@ -57,13 +57,14 @@ C {lab_pin.sym} 20 -110 0 1 {name=l25 sig_type=std_logic lab=xm}
 C {lab_pin.sym} -20 -80 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -50 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -80 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {0.15 v overdrive at 150 ua keeps vgs high for the low output window; the current is set by settling at ss_cold} 60 -90 0 0 0.2 0.2 {}
+T {0.15 v overdrive at 150 ua keeps vgs high for the low output window; the current is set by settling into 1.5 pF at ss_cold} 60 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -80 0 0 {name=M1M L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -110 0 1 {name=l29 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 580 -80 0 0 {name=l30 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 620 -50 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 -80 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {tail: twenty-one units on vbn, nine on cmc} -40 60 0 0 0.3 0.3 {}
+T {no wire estimates: the core is drawn, and its extraction carries them} 900 -630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=MT1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l33 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 140 0 0 {name=l34 sig_type=std_logic lab=vbn}

@@ -34,37 +34,37 @@ rows are schematic figures. Nothing here comes from the model yet. Each figure i
 corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V,
 0 C), with slow and fast passives at the extremes.
 
-| Row | Limit | Worst value | Where | Source | Status |
+| Row | Limit | Worst value | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.650 mV | tt | extracted core | met |
-| function: the same at every corner | at most 0.98 mV | 0.789 mV | ff_cold | extracted core | met |
-| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.771 mV | ff_cold | extracted core (both configurations) | met |
-| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.994 mV | tt | extracted core | open, attempt 1 |
-| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core | met |
-| (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ss_cold | schematic | met |
-| sample_pm: sampling-loop phase margin | at least 60 deg | 78.2 deg | ss_cold | schematic | met |
-| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.6 deg | ff_cold | schematic | met |
-| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.255 mV (sampling 0.214, hold 0.139) | tt, 100 C | schematic | met |
-| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.25 mV | tt | schematic | met |
-| (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core | met |
-| (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model | open: no model yet |
-| agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model | open: no model yet |
-| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.543 mV | ff_cold | extracted core | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.850 mV | tt | extracted core | met, gates nothing |
+| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.650 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met |
+| function: the same at every corner | at most 0.98 mV | 0.789 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
+| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.771 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
+| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.994 mV | tt | extracted core, `signoff run signoff/tayres.toml` | open, attempt 1 |
+| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
+| (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
+| sample_pm: sampling-loop phase margin | at least 60 deg | 78.2 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
+| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.6 deg | ff_cold | schematic, `signoff run signoff/tayres.toml` | met |
+| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.255 mV (sampling 0.214, hold 0.139) | tt, 100 C | schematic, `signoff run signoff/tayres.toml` | met |
+| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.25 mV | tt | schematic, `signoff run signoff/tayres.toml` | met |
+| (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core, `signoff run signoff/tayres.toml` | met |
+| (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model, `signoff run signoff/tayres.toml` | open: no model yet |
+| agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model, `signoff run signoff/tayres.toml` | open: no model yet |
+| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.543 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.850 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
 
 Rows of the project's own, from the same runs:
 
-| Row | Limit | Worst value | Where | Source |
+| Row | Limit | Worst value | Where | Source and run |
 |---|---|---|---|---|
-| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.028 fF | every corner (one netlist) | extracted core |
-| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 18.5 mV | tt, 100 C | schematic |
-| boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic |
-| refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic |
-| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.149 mV | ss_hot | schematic |
-| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.168 mV | ff, 1.62 V, 100 C | schematic |
-| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.99 ns | tt | schematic |
-| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.66 ns | tt | schematic |
-| decision_corners: the same without mismatch | at most 3 ns | 1.70 ns | ss_cold | schematic |
+| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.028 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
+| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 18.5 mV | tt, 100 C | schematic, `signoff run signoff/tayres.toml` |
+| boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic, `signoff run signoff/tayres.toml` |
+| refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic, `signoff run signoff/tayres.toml` |
+| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.149 mV | ss_hot | schematic, `signoff run signoff/tayres.toml` |
+| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.168 mV | ff, 1.62 V, 100 C | schematic, `signoff run signoff/tayres.toml` |
+| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.99 ns | tt | schematic, `signoff run signoff/tayres.toml` |
+| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.66 ns | tt | schematic, `signoff run signoff/tayres.toml` |
+| decision_corners: the same without mismatch | at most 3 ns | 1.70 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
 
 Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
 current through the unity-feedback gates, and in hold it is the charge that the load copy samples at
