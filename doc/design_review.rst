@@ -123,7 +123,8 @@ schematic and from a fresh reading of the changed plan.
      - The core is drawn, and every whole-stage bench of signoff/tayres.toml simulates its extraction
        (capacitance only). signoff/core.toml judges the settle rows on the extracted core with DRC and
        LVS.
-     - ``signoff run signoff/core.toml`` (rows settle, settle_10msps, coupling_sumn, coupling_sump);
+     - ``signoff run signoff/core.toml`` (rows settle, settle_10msps, coupling_sumn, coupling_sump,
+       coupling_clocks);
        rows settle and settle_mismatch of signoff/tayres.toml.
    * - S2
      - The window below vcm is smallest with fast devices at 100 C, a corner that the plan never ran.
@@ -177,8 +178,12 @@ schematic and from a fresh reading of the changed plan.
        uncharged and lowers the gain, so mirroring alone does not bound the wiring error.
      - serious
      - The summing node's coupling on the CS side minus that on the CF side (the output counted with
-       CF) is read from the extracted netlist and bounded at 0.2 fF.
-     - ``layout/coupling.py`` on the extracted core, with its figures in the README; rows settle and
+       CF) is read from the extracted netlist and bounded at 0.2 fF. The same script reads the
+       coupling of p1 and p2, which switch after phi1a has isolated the summing nodes, to sumn minus
+       that to sump, bounded at 0.05 fF; its difference was the offset that made settle_mismatch miss
+       on the first extraction (failure note "Mismatch settling on the extracted core").
+     - ``layout/coupling.py`` on the extracted core, with its figures in the README (rows
+       coupling_sumn, coupling_sump and coupling_clocks of signoff/core.toml); rows settle and
        settle_mismatch on the extracted core.
    * - F8
      - The sampled noise was computed over the plates of CS and CF alone, but the frozen charge also

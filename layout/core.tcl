@@ -668,14 +668,19 @@ set bank {
     {cmfb vbcm down bbp down p2 p2b}
     {cmfb bbp down cmc down p1 p1b}
 }
-set top_tracks {fbp p1 p2 p1a p1ab}
+# top tracks: phi1a and its complement next to the summing buses, where their equal and opposite
+# edges cancel, p1 and p2 farthest; both switch after phi1a has isolated the summing nodes
+set top_tracks {fbp p1a p1ab p1 p2}
 set bottom_tracks {p1b p2b p1ab p1a outp vcm vbcm cmc tap bap tbp bbp}
 set global_nets {p1 p2 p1a p1ab p1b p2b vcm vbcm}
 set cap_nets {{outp cmc} {tap bap} {tbp bbp}}
 set cap_slots {1 5 9}
 set mirror_names {sumn sump fbp fbm outp outm tap tam bap bam tbp tbm bbp bbm}
 
-set track_top [expr {$bus_n - 2.6}]
+# the tracks sit 6.6 um under the sumn bus: at 2.6 um the sumn bus, which runs over both banks
+# nearer than the sump bus, took 0.37 fF more of p1 and 0.11 fF more of p2 than sump (extracted);
+# at 6.6 um the two nodes take the same to 1 aF
+set track_top [expr {$bus_n - 6.6}]
 set track_pitch 0.9
 proc track_y {set net} {
     set net [string map [lreverse $::mirror_names] $net]
@@ -879,10 +884,12 @@ foreach net $global_nets {
     incr k
 }
 
-# dummy ring to the substrate strip
-set x [column_x 0]
-vwire m4 $x [expr {[row_y 0] - 1.0}] $ptap_y 0.6
-stack 0 3 $x $ptap_y
+# dummy ring to the substrate strip, on both sides so that the banks stay mirror images
+foreach i {0 9} {
+    set x [column_x $i]
+    vwire m4 $x [expr {[row_y 0] - 1.0}] $ptap_y 0.6
+    stack 0 3 $x $ptap_y
+}
 
 # flatten, label the ports, write
 select top cell

@@ -1,5 +1,11 @@
 #!/usr/bin/env python3
-"""Summing-node coupling in the extracted core: CS side minus CF side, in fF."""
+"""Summing-node coupling in the extracted core, in fF.
+
+For each summing node, the coupling on the CS side minus that on the CF side (the output counted
+with CF); and for each clock that switches after phi1a has isolated the summing nodes (p1 falls,
+p2 rises), its coupling to sumn minus that to sump, which the hold turns into an offset of
+1.8 V times the difference over CF.
+"""
 import os
 import re
 import sys
@@ -8,6 +14,7 @@ SIDES = {
     "sumn": ({"botp"}, {"fbp", "outp"}),
     "sump": ({"botm"}, {"fbm", "outm"}),
 }
+LATE_CLOCKS = ("p1", "p2")
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -67,10 +74,26 @@ def balance(couplings):
     return results
 
 
+def clocks(couplings):
+    nets = set().union(*couplings) if couplings else set()
+    results = {}
+    for clock in LATE_CLOCKS:
+        if clock not in nets:
+            raise ValueError(f"clock {clock} has no capacitance")
+        results[clock] = tuple(couplings.get(frozenset({node, clock}), 0.0) for node in ("sumn", "sump"))
+    return results
+
+
+def worst_clock(results):
+    return max(abs(sumn - sump) for sumn, sump in results.values())
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST", "build/extracted/core.spice")
     try:
-        results = balance(couplings_of(path))
+        couplings = couplings_of(path)
+        results = balance(couplings)
+        late = clocks(couplings)
     except OSError as error:
         print(f"coupling: cannot read {path}: {error.strerror}", file=sys.stderr)
         return 1
@@ -79,9 +102,12 @@ def main(argv):
         return 1
     for node, (cs, cf, total) in results.items():
         print(f"{node}: CS side {cs:.3f} fF, CF side {cf:.3f} fF, difference {cs - cf:+.3f} fF")
+    for clock, (sumn, sump) in late.items():
+        print(f"{clock}: to sumn {sumn:.3f} fF, to sump {sump:.3f} fF, difference {sumn - sump:+.3f} fF")
     for node, (cs, cf, total) in results.items():
         print(f"{node}_imbalance_ff = {abs(cs - cf):.4f}")
         print(f"{node}_wiring_ff = {total:.3f}")
+    print(f"clock_imbalance_ff = {worst_clock(late):.4f}")
     return 0
 
 

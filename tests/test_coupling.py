@@ -29,8 +29,20 @@ class KnownNetlist(unittest.TestCase):
         found = figures(out)
         self.assertAlmostEqual(found["sumn_imbalance_ff"], 0.2, places=4)
         self.assertAlmostEqual(found["sump_imbalance_ff"], 0.2, places=4)
-        self.assertAlmostEqual(found["sumn_wiring_ff"], 13.8, places=3)
-        self.assertAlmostEqual(found["sump_wiring_ff"], 2.6, places=3)
+        self.assertAlmostEqual(found["sumn_wiring_ff"], 14.4, places=3)
+        self.assertAlmostEqual(found["sump_wiring_ff"], 3.3, places=3)
+
+    def test_late_clocks(self):
+        status, out, _ = run("coupling_known.spice")
+        self.assertEqual(status, 0)
+        # p1: 0.5 - 0.3 fF, p2: 0.1 - 0.4 fF; the larger magnitude is p2's
+        self.assertAlmostEqual(figures(out)["clock_imbalance_ff"], 0.3, places=4)
+
+    def test_worst_clock_in_both_orders(self):
+        self.assertAlmostEqual(coupling.worst_clock({"p1": (0.5, 0.3), "p2": (0.1, 0.4)}), 0.3, places=9)
+        self.assertAlmostEqual(coupling.worst_clock({"p1": (0.1, 0.4), "p2": (0.5, 0.3)}), 0.3, places=9)
+        self.assertAlmostEqual(coupling.worst_clock({"p1": (0.3, 0.7), "p2": (0.2, 0.2)}), 0.4, places=9)
+        self.assertAlmostEqual(coupling.worst_clock({"p1": (0.2, 0.2), "p2": (0.7, 0.3)}), 0.4, places=9)
 
     def test_sign_in_both_orders(self):
         result = coupling.balance(coupling.couplings_of(os.path.join(cases, "coupling_known.spice")))
@@ -54,6 +66,12 @@ class BadInput(unittest.TestCase):
         status, out, err = run("coupling_no_sump.spice")
         self.assertEqual(status, 1)
         self.assertIn("sump", err)
+        self.assertNotIn(" = ", out)
+
+    def test_missing_clock(self):
+        status, out, err = run("coupling_no_clock.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("p2", err)
         self.assertNotIn(" = ", out)
 
     def test_garbled_value(self):

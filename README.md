@@ -38,8 +38,8 @@ corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) 
 |---|---|---|---|---|---|
 | function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.650 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met |
 | function: the same at every corner | at most 0.98 mV | 0.789 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
-| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.771 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
-| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.994 mV | tt | extracted core, `signoff run signoff/tayres.toml` | open, attempt 1 |
+| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.447 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
+| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.757 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met (attempt 2) |
 | (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
 | (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
 | sample_pm: sampling-loop phase margin | at least 60 deg | 78.2 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
@@ -50,13 +50,14 @@ corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) 
 | (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model, `signoff run signoff/tayres.toml` | open: no model yet |
 | agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model, `signoff run signoff/tayres.toml` | open: no model yet |
 | startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.543 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.850 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.538 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
 
 Rows of the project's own, from the same runs:
 
 | Row | Limit | Worst value | Where | Source and run |
 |---|---|---|---|---|
-| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.028 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
+| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.043 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
+| coupling_clocks: coupling of p1 and of p2 to sumn minus that to sump | at most 0.05 fF | 0.000 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
 | loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 18.5 mV | tt, 100 C | schematic, `signoff run signoff/tayres.toml` |
 | boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic, `signoff run signoff/tayres.toml` |
 | refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic, `signoff run signoff/tayres.toml` |
@@ -72,12 +73,14 @@ the fall of phi2a. The shares that are printed beside it and not counted are the
 devices (0.185 mV in hold, 0.001 mV in sampling) and the bench's sources (0.013 mV in sampling). The figure is an estimate from `.noise`
 in each frozen phase, because ngspice has no periodic noise analysis.
 
-Open items, listed in signoff/pending with their reasons: settle_mismatch, which the extracted core
-misses by 0.014 mV (attempt 1, failure note "Mismatch settling on the extracted core (attempt 1)"),
-rows (7) sndr and agreement, the model, the datasheet and the planted fault that moves a figure of the
-model. The 10 MS/s stretch row is met at
-tt on the extracted core; outside CI, `make crossings` found it missed at fast devices, 100 C and
-1.62 V and at slow devices with fast passives (doc/crossings.rst).
+Open items, listed in signoff/pending with their reasons: rows (7) sndr and agreement, the model, the
+datasheet and the planted fault that moves a figure of the model. settle_mismatch, which the extracted
+core first missed by 0.014 mV, is met since the clock tracks were moved away from the summing buses
+(attempt 2, failure note "Mismatch settling on the extracted core"). Outside CI, `make crossings`
+runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst,
+extracted core): settle is met at all four (0.595 mV at worst, fast devices at 100 C and 1.62 V),
+while the 10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V
+(2.70 mV) and at slow devices with fast passives (2.88 mV).
 
 Planted faults, each a patch that signoff applies to a copy: tests/faults/clkbuf_phi1a_from_phi1.patch
 (the phi1a buffer chain fed from phi1) turns clock_lead_rise from met to missed, and
@@ -93,16 +96,20 @@ CF share one array of 8 x 3 units of 250 fF inside a ring of 26 dummy units on v
 has two columns placed symmetrically about the array's centre (CSp, CFp, CSm, CFm, CFm, CSm, CFp, CSp),
 and the top plates are the summing nodes. The OTA sits on the array's axis below it, with its input
 pair in ABBA order over BAAB, and the phi1a, plate and CMFB gates sit in mirrored banks on each side.
-From the extracted netlist (`python3 layout/coupling.py`, held by rows coupling_sumn and coupling_sump):
+From the extracted netlist (`python3 layout/coupling.py`, held by rows coupling_sumn, coupling_sump and
+coupling_clocks of signoff/core.toml):
 
-| Summing node | Wiring capacitance | CS side minus CF side |
-|---|---|---|
-| sumn | 202.5 fF | +0.028 fF |
-| sump | 200.3 fF | +0.025 fF |
+| Summing node | Wiring capacitance | CS side minus CF side | Coupling to p1 | Coupling to p2 |
+|---|---|---|---|---|
+| sumn | 202.5 fF | +0.043 fF | 0.269 fF | 0.079 fF |
+| sump | 200.7 fF | +0.040 fF | 0.269 fF | 0.079 fF |
 
 About 66 fF of each node's wiring is Magic's count of the metal4 contact over each unit's bottom plate,
-equal on the CS and CF sides. The balance rests on a trim of the CS columns' bottom-plate straps in
-layout/core.tcl (`trim`), which must be tuned again after any change near the summing nodes.
+equal on the CS and CF sides. The CS-CF balance rests on a trim of the CS columns' bottom-plate straps
+in layout/core.tcl (`trim`), which must be tuned again after any change near the summing nodes. p1 and
+p2 switch after phi1a has isolated the summing nodes, so a difference in their coupling to the two
+nodes is an offset in the hold (1.8 V times the difference over CF); the banks' clock tracks sit
+6.6 um under the sumn bus for that reason.
 
 ## Use
 
