@@ -24,8 +24,8 @@ logic, so there is no logic bench or flow.
 
 ## Results
 
-The figures below come from two runs of `signoff`, as `make test` runs them: `signoff run
-signoff/tayres.toml` (the whole stage at every corner) and `signoff run signoff/core.toml` (the drawn
+The figures below come from two runs of `signoff`, as `make test` runs them in `.ci/run` on a clean
+clone of commit 06fdbf4: `signoff run signoff/tayres.toml` (the whole stage at every corner) and `signoff run signoff/core.toml` (the drawn
 core: DRC, LVS, extraction and row (1)). In both, the core (OTA, CMFB, CS and CF with their gates) is
 the layout extracted by Magic with capacitance only, and the other blocks are their schematics with
 junction areas and estimated wire loads. `loop` and `noise` open the stage inside, so they build it
@@ -36,8 +36,8 @@ corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) 
 
 | Row | Limit | Worst value | Where | Source and run | Status |
 |---|---|---|---|---|---|
-| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.650 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met |
-| function: the same at every corner | at most 0.98 mV | 0.789 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
+| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.342 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met |
+| function: the same at every corner | at most 0.98 mV | 0.428 mV | ss_hot | extracted core, `signoff run signoff/tayres.toml` | met |
 | (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.447 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
 | settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.757 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met (attempt 2) |
 | (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
@@ -49,7 +49,7 @@ corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) 
 | (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core, `signoff run signoff/tayres.toml` | met |
 | (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model, `signoff run signoff/tayres.toml` | open: no model yet |
 | agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model, `signoff run signoff/tayres.toml` | open: no model yet |
-| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.543 mV | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
+| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.169 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml` | met |
 | settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.538 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
 
 Rows of the project's own, from the same runs:
@@ -120,9 +120,10 @@ On a fresh machine with the tools below, from a clone:
 
 `make test` is what `.ci/run` calls. It runs the tests of the project's own measurements
 (`python3 -m unittest` on tests/), draws the core (`make layout`), then runs `signoff run` on
-signoff/core.toml and signoff/tayres.toml and prints the open items. In the work tree on 8 cores the
-two runs took about 2.5 and 17 minutes; the ramp and the 20 mismatch samples of the step bench, on the
-extracted core, are the longest. The last line of each `signoff run` is its verdict: only SIGNOFF PASS
+signoff/core.toml and signoff/tayres.toml and prints the open items. On a clean clone with an empty
+HOME on 8 cores, the whole `.ci/run` of commit 06fdbf4 took 1408 s, of which the core's rows took 106 s
+and the whole stage's 1088 s; the ramp bench on the extracted core is the longest single run, about
+700 s at ff_cold. The last line of each `signoff run` is its verdict: only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
