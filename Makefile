@@ -8,7 +8,7 @@ LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists test residue signoff crossings clean
-.PHONY: layout layout-png
+.PHONY: layout layout-png core-wires
 
 all: residue
 
@@ -45,6 +45,11 @@ build/layout/core.gds: layout/core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 	@test -s $@
+
+# the extraction's capacitances for the stage that the loop and noise benches open (row wires_in_step)
+core-wires: netlists layout
+	signoff sim signoff/core.toml coupling --corner tt
+	python3 layout/wires.py build/signoff/core.sim.coupling/spec/coupling/tt/cells.spice --write benches/core_wires.spice
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png

@@ -17,13 +17,8 @@ rphi2 src2 phi2 100
 
 xbuf vdd 0 phi1 phi1a phi2 p1 p1b p1a p1ab p2 p2b clkbuf
 
-* switch loads, estimates
-cp1a p1a 0 150f
-cp1ab p1ab 0 150f
-cp1 p1 0 80f
-cp1b p1b 0 80f
-cp2 p2 0 80f
-cp2b p2b 0 80f
+* the stage's switch loads, measured in the whole stage
+.include clock_loads.spice
 
 .control
 set num_threads=1

@@ -19,9 +19,9 @@ vinp srcp 0 pwl(0 {vcm+vpre/2} {0.75*tper} {vcm+vpre/2} {0.75*tper+1n} {vcm+vd/2
 vinm srcm 0 pwl(0 {vcm-vpre/2} {0.75*tper} {vcm-vpre/2} {0.75*tper+1n} {vcm-vd/2})
 rinp srcp inp 200
 rinm srcm inm 200
-* sampling capacitor bottom plates
-cinp inp 0 1p
-cinm inm 0 1p
+* the comparator sees the bottom plates of CS, 1.5 pF a side
+cinp inp 0 1.5p
+cinm inm 0 1.5p
 
 * stage clocks through the clock buffers
 vphi1a src1a 0 pulse(0 {vdd} 2.75n 0.5n 0.5n {tper/2-8.5n} {tper})
@@ -31,13 +31,9 @@ rphi1a src1a phi1a 100
 rphi1 src1 phi1 100
 rphi2 src2 phi2 100
 xbuf vddclk 0 phi1 phi1a phi2 p1 p1b p1a p1ab p2 p2b clkbuf
-* switch loads, estimates
-cp1a p1a 0 150f
-cp1ab p1ab 0 150f
-cp1 p1 0 80f
-cp1b p1b 0 80f
-cp2 p2 0 80f
-cp2b p2b 0 80f
+* the stage's switch loads, measured in the whole stage; they count the comparator's own gates,
+* which this bench also holds, so its clocks are a little slower than in the stage
+.include clock_loads.spice
 
 xdut vdd 0 inp inm p1a p1ab d db vbn comparator
 * reference switch selects and wiring, estimates

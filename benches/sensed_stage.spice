@@ -32,6 +32,6 @@ xgates vdd vss sump_gate sumn_gate outp outm fbp fbm vcm p1a p1ab core_gates
 xsensep sump_gate sump charge_sump charge_sense
 xsensen sumn_gate sumn charge_sumn charge_sense
 
-* the opened stage's estimates, which the extracted core will carry once it is drawn
+* the extracted core's capacitances, named as in this opened copy
 .include core_wires.spice
 .ends sensed_core

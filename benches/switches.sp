@@ -36,8 +36,9 @@ rselb db selb 100
 xboot vdd vss vin sample clk clkb bootstrap
 vleak sample plate 0
 xref vdd vss plate refhi reflo en enb sel selb refsw
-* estimate: cs with its bottom-plate parasitic and the comparator gate
-cs plate vss 1.06p
+* the plate's load in the stage: cs 1.5 pF, with the extraction's 67 fF beside it and 33 fF to ground,
+* 10 fF of plate wiring outside the core, and about 20 fF of the comparator's input (estimate)
+cs plate vss 1.63p
 iboot vss plate pulse(0 {itest} {tper+40n} 1n 1n {50n-1n} {10*tper})
 iref vss plate pulse(0 {itest} {1.5*tper+30n} 1n 1n {60n-1n} {10*tper})
 .ends

@@ -203,6 +203,10 @@ schematic and from a fresh reading of the changed plan.
        extraction to replace, and they would lose every wire estimate once the core's schematics drop
        theirs.
      - serious
-     - Their estimates live in a bench-side file that the opened stage includes, and their rows are
-       schematic figures.
-     - Rows hold_pm, sample_pm, cmfb_pm and noise, labelled as schematic figures in the README.
+     - The opened stage includes a bench-side file, benches/core_wires.spice, that
+       ``layout/wires.py`` writes from the extracted core: every capacitance of the extraction, with
+       the supplies as ground and a block's inner nets by hierarchical name. The rows stay schematic
+       figures, since the devices are the schematic's and the extraction's resistance is not taken.
+     - Rows hold_pm, sample_pm, cmfb_pm and noise, labelled in the README as schematic with the
+       extraction's capacitances; row wires_in_step of signoff/core.toml holds the file in step with
+       the extraction, and ``tests/test_wires.py`` tests the script.

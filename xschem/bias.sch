@@ -65,6 +65,12 @@ C {lab_pin.sym} 1020 -170 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l35 sig_type=std_logic lab=vss}
 T {denser than the unit so that vbcm covers the tail's loss at low drain voltage} 1060 -210 0 0 0.2 0.2 {}
 T {vbcn: cascode replica on a triode device, 20 ua} 1460 -560 0 0 0.3 0.3 {}
+T {mirror output, the size of mp0: 10 ua} 560 -490 0 0 0.2 0.2 {}
+T {cascode at mp0c's density} 560 -370 0 0 0.2 0.2 {}
+T {half of mp0: 5 ua} 1060 -490 0 0 0.2 0.2 {}
+T {cascode at mp0c's density} 1060 -370 0 0 0.2 0.2 {}
+T {twice mp0: 20 ua} 1560 -490 0 0 0.2 0.2 {}
+T {cascode at mp0c's density} 1560 -370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -480 0 0 {name=MP3 L=2 W=48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -450 0 1 {name=l36 sig_type=std_logic lab=p3}
 C {lab_pin.sym} 1480 -480 0 0 {name=l37 sig_type=std_logic lab=vbp}

@@ -58,8 +58,8 @@ C {lab_pin.sym} 360 570 0 0 {name=l34 sig_type=std_logic lab=sump}
 C {lab_pin.sym} 360 630 0 0 {name=l35 sig_type=std_logic lab=fbm}
 T {unit 11.03 um square: 250 fF at 2 fF/um2 with 0.15 um edge growth} -40 -200 0 0 0.3 0.3 {}
 T {1.5 pF a capacitor: sampled kT/C 0.08 mV differential at 100 C, and the ota noise integrated into it falls with it} -40 -170 0 0 0.3 0.3 {}
-T {top plates on the summing nodes, which the bottom plates then shield}
-T {no bottom-plate or wire estimates: the core is drawn, and its extraction carries them} -40 -230 0 0 0.3 0.3 {} -40 -140 0 0 0.3 0.3 {}
+T {top plates on the summing nodes, which the bottom plates then shield} -40 -140 0 0 0.3 0.3 {}
+T {no bottom-plate or wire estimates: the core is drawn, and its extraction carries them} -40 -230 0 0 0.3 0.3 {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=botp}
 C {ipin.sym} -300 30 0 0 {name=p2 lab=botm}
 C {iopin.sym} -300 60 0 0 {name=p3 lab=sumn}

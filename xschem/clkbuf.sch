@@ -15,7 +15,7 @@ C {opin.sym} -400 280 0 0 {name=p8 lab=p1a}
 C {opin.sym} -400 320 0 0 {name=p9 lab=p1ab}
 C {opin.sym} -400 360 0 0 {name=p10 lab=p2}
 C {opin.sym} -400 400 0 0 {name=p11 lab=p2b}
-T {phi1 to p1 and p1b, scaled 0.55x for 80 ff} 0 -80 0 0 0.2 0.2 {}
+T {phi1 to p1 and p1b, scaled 0.55x; the stage loads p1 with 77 ff and p1b with 104 ff (clock_load bench, tt)} 0 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=phi1_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1}
@@ -57,26 +57,26 @@ C {lab_pin.sym} 720 30 0 1 {name=l25 lab=p1}
 C {lab_pin.sym} 680 0 0 0 {name=l26 lab=phi1_b}
 C {lab_pin.sym} 720 -30 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 720 0 0 1 {name=l28 lab=vdd}
-T {driver, fanout about 14 into 80 ff} 770 -10 0 0 0.2 0.2 {}
+T {driver, fanout about 14 into the 77 ff of p1} 770 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 150 0 0 {name=M8 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 120 0 1 {name=l29 lab=p1}
 C {lab_pin.sym} 680 150 0 0 {name=l30 lab=phi1_b}
 C {lab_pin.sym} 720 180 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 720 150 0 1 {name=l32 lab=vss}
-T {driver, fanout about 14 into 80 ff} 770 140 0 0 0.2 0.2 {}
+T {driver, fanout about 14 into the 77 ff of p1} 770 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=M9 L=0.15 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 330 0 1 {name=l33 lab=p1b}
 C {lab_pin.sym} 680 300 0 0 {name=l34 lab=phi1_a}
 C {lab_pin.sym} 720 270 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 720 300 0 1 {name=l36 lab=vdd}
-T {driver, fanout about 14 into 80 ff} 770 290 0 0 0.2 0.2 {}
+T {driver, fanout about 18 into the 104 ff of p1b} 770 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 450 0 0 {name=M10 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 420 0 1 {name=l37 lab=p1b}
 C {lab_pin.sym} 680 450 0 0 {name=l38 lab=phi1_a}
 C {lab_pin.sym} 720 480 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 720 450 0 1 {name=l40 lab=vss}
-T {driver, fanout about 14 into 80 ff} 770 440 0 0 0.2 0.2 {}
-T {phi1a to p1a and p1ab, scaled 1.0x for 150 ff} 1300 -80 0 0 0.2 0.2 {}
+T {driver, fanout about 18 into the 104 ff of p1b} 770 440 0 0 0.2 0.2 {}
+T {phi1a to p1a and p1ab, scaled 1.0x; the stage loads p1a with 154 ff and p1ab with 168 ff (clock_load bench, tt)} 1300 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=M11 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 30 0 1 {name=l41 lab=phi1a_n}
 C {lab_pin.sym} 1280 0 0 0 {name=l42 lab=phi1a}
@@ -118,26 +118,26 @@ C {lab_pin.sym} 2020 30 0 1 {name=l65 lab=p1a}
 C {lab_pin.sym} 1980 0 0 0 {name=l66 lab=phi1a_b}
 C {lab_pin.sym} 2020 -30 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2020 0 0 1 {name=l68 lab=vdd}
-T {driver, fanout about 14 into 150 ff} 2070 -10 0 0 0.2 0.2 {}
+T {driver, fanout about 14 into the 154 ff of p1a} 2070 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 150 0 0 {name=M18 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 120 0 1 {name=l69 lab=p1a}
 C {lab_pin.sym} 1980 150 0 0 {name=l70 lab=phi1a_b}
 C {lab_pin.sym} 2020 180 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 2020 150 0 1 {name=l72 lab=vss}
-T {driver, fanout about 14 into 150 ff} 2070 140 0 0 0.2 0.2 {}
+T {driver, fanout about 14 into the 154 ff of p1a} 2070 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 300 0 0 {name=M19 L=0.15 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 330 0 1 {name=l73 lab=p1ab}
 C {lab_pin.sym} 1980 300 0 0 {name=l74 lab=phi1a_a}
 C {lab_pin.sym} 2020 270 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 2020 300 0 1 {name=l76 lab=vdd}
-T {driver, fanout about 14 into 150 ff} 2070 290 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 168 ff of p1ab} 2070 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 450 0 0 {name=M20 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 420 0 1 {name=l77 lab=p1ab}
 C {lab_pin.sym} 1980 450 0 0 {name=l78 lab=phi1a_a}
 C {lab_pin.sym} 2020 480 0 1 {name=l79 lab=vss}
 C {lab_pin.sym} 2020 450 0 1 {name=l80 lab=vss}
-T {driver, fanout about 14 into 150 ff} 2070 440 0 0 0.2 0.2 {}
-T {phi2 to p2 and p2b, scaled 0.55x for 80 ff} 2600 -80 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 168 ff of p1ab} 2070 440 0 0 0.2 0.2 {}
+T {phi2 to p2 and p2b, scaled 0.55x; the stage loads p2 and p2b with 91 and 92 ff (clock_load bench, tt)} 2600 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=M21 L=0.15 W=1.43 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 30 0 1 {name=l81 lab=phi2_n}
 C {lab_pin.sym} 2580 0 0 0 {name=l82 lab=phi2}
@@ -179,22 +179,22 @@ C {lab_pin.sym} 3320 30 0 1 {name=l105 lab=p2}
 C {lab_pin.sym} 3280 0 0 0 {name=l106 lab=phi2_b}
 C {lab_pin.sym} 3320 -30 0 1 {name=l107 lab=vdd}
 C {lab_pin.sym} 3320 0 0 1 {name=l108 lab=vdd}
-T {driver, fanout about 14 into 80 ff} 3370 -10 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 91 ff of p2 and p2b} 3370 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 150 0 0 {name=M28 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 120 0 1 {name=l109 lab=p2}
 C {lab_pin.sym} 3280 150 0 0 {name=l110 lab=phi2_b}
 C {lab_pin.sym} 3320 180 0 1 {name=l111 lab=vss}
 C {lab_pin.sym} 3320 150 0 1 {name=l112 lab=vss}
-T {driver, fanout about 14 into 80 ff} 3370 140 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 91 ff of p2 and p2b} 3370 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 300 0 0 {name=M29 L=0.15 W=2.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 330 0 1 {name=l113 lab=p2b}
 C {lab_pin.sym} 3280 300 0 0 {name=l114 lab=phi2_a}
 C {lab_pin.sym} 3320 270 0 1 {name=l115 lab=vdd}
 C {lab_pin.sym} 3320 300 0 1 {name=l116 lab=vdd}
-T {driver, fanout about 14 into 80 ff} 3370 290 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 91 ff of p2 and p2b} 3370 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 450 0 0 {name=M30 L=0.15 W=1.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 420 0 1 {name=l117 lab=p2b}
 C {lab_pin.sym} 3280 450 0 0 {name=l118 lab=phi2_a}
 C {lab_pin.sym} 3320 480 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 3320 450 0 1 {name=l120 lab=vss}
-T {driver, fanout about 14 into 80 ff} 3370 440 0 0 0.2 0.2 {}
+T {driver, fanout about 16 into the 91 ff of p2 and p2b} 3370 440 0 0 0.2 0.2 {}

@@ -29,8 +29,9 @@ clone of commit 06fdbf4: `signoff run signoff/tayres.toml` (the whole stage at e
 core: DRC, LVS, extraction and row (1)). In both, the core (OTA, CMFB, CS and CF with their gates) is
 the layout extracted by Magic with capacitance only, and the other blocks are their schematics with
 junction areas and estimated wire loads. `loop` and `noise` open the stage inside, so they build it
-from the core's blocks on the schematic, with the core's wire estimates in a bench-side file; their
-rows are schematic figures. Nothing here comes from the model yet. Each figure is the worst over the
+from the core's blocks on the schematic, with every capacitance of the extracted core added from
+benches/core_wires.spice (written by `make core-wires` with layout/wires.py, held in step with the
+extraction by row wires_in_step); their rows are schematic figures with the extraction's capacitance. Nothing here comes from the model yet. Each figure is the worst over the
 corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V,
 0 C), with slow and fast passives at the extremes.
 
@@ -139,10 +140,10 @@ corner, checks DRC, LVS and extraction of the drawn core, and judges every row),
 |---|---|
 | xschem/ | leaf schematics and symbols (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`), and the xschemrc |
 | spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates) and `tayres.spice` (the whole stage) |
-| layout/ | `core.tcl` (the core in Magic), `coupling.py` (summing-node coupling of the extraction), `png.py` (the layout picture) |
-| benches/ | ngspice decks, one a bench, the shared stimulus, and `crossings.py` with its corners |
+| layout/ | `core.tcl` (the core in Magic), `coupling.py` (summing-node coupling of the extraction), `wires.py` (the extraction's capacitances for the opened stage), `png.py` (the layout picture) |
+| benches/ | ngspice decks, one a bench, the shared stimulus, the stage's clock loads for the block benches (`clock_loads.spice`), the generated `core_wires.spice`, and `crossings.py` with its corners |
 | signoff/ | `tayres.toml` and `core.toml`, the locked `tayres.limits.toml` and `core.limits.toml`, and `pending` |
-| tests/ | tests of the coupling measurement, their cases, and the planted faults (faults/) |
+| tests/ | tests of the coupling and wiring scripts, their cases, and the planted faults (faults/) |
 | doc/ | design review, the crossings record, failure notes and the layout picture |
 
 ## Ports
