@@ -1,9 +1,10 @@
 * the stage's loads on the clock buffer's outputs, for the block benches that drive clkbuf alone
 * benches/clock_load.sp measures them in the whole stage as the charge of each edge over the supply:
-* at tt, p1a 154, p1ab 168, p1 77, p1b 104, p2 91 and p2b 92 fF, the drivers' own drains included;
-* about 10% is added here, and rows clock_load_* hold the measured loads under these at every corner
-.param load_p1a=170f
-.param load_p1ab=185f
+* at tt, p1a 154, p1ab 168, p1 77, p1b 104, p2 91 and p2b 92 fF, the drivers' own drains included,
+* and at most, over the four corners, p1a 176 and p1ab 196 fF (ss_hot) and the others within 1 fF of tt;
+* about 10% over the largest is set here, and rows clock_load_* hold the measured loads under these
+.param load_p1a=195f
+.param load_p1ab=215f
 .param load_p1=85f
 .param load_p1b=115f
 .param load_p2=100f

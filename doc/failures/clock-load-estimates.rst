@@ -14,7 +14,9 @@ driver moves on its edges (minus the sum of its two drain currents, integrated o
 extracted core. At tt it reads p1a 154, p1ab 168, p1 77, p1b 104, p2 91 and p2b 92 fF, so the
 estimates were up to 30% low on p1b. benches/clock_loads.spice now holds those loads with about 10%
 added, for the clkbuf, offset and decision benches alike, and rows clock_load_* hold each measured
-load under the value there at every corner. The comparator's input holds 1.5 pF. The drivers keep
+load under the value there at every corner. The first values (170 and 185 fF on p1a and p1ab, 10%
+over tt) failed those rows in the clean-clone CI run: at ss_hot the stage loads p1a with 176 fF
+and p1ab with 196 fF, so the bench loads went up to 195 and 215 fF. The comparator's input holds 1.5 pF. The drivers keep
 their sizes; their comments give the measured fanout (14 to 18). With the new loads, at tt the
 phi1a lead reads 2.00 ns rising and 1.996 ns falling, and the decision time at ss, 0 C reads
 1.74 ns (1.70 ns before).
