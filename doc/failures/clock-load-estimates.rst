@@ -17,9 +17,9 @@ added, for the clkbuf, offset and decision benches alike, and rows clock_load_* 
 load under the value there at every corner. The first values (170 and 185 fF on p1a and p1ab, 10%
 over tt) failed those rows in the clean-clone CI run: at ss_hot the stage loads p1a with 176 fF
 and p1ab with 196 fF, so the bench loads went up to 195 and 215 fF. The comparator's input holds 1.5 pF. The drivers keep
-their sizes; their comments give the measured fanout (14 to 18). With the new loads, at tt the
-phi1a lead reads 2.00 ns rising and 1.996 ns falling, and the decision time at ss, 0 C reads
-1.74 ns (1.70 ns before).
+their sizes; their comments give the measured fanout (14 to 18). With the final loads, the clean-clone run
+of the change reads the phi1a lead at 1.96 ns at worst (1.99 ns before), the comparator's decision at
+ss, 0 C at 1.77 ns (1.70 ns before) and its offset sigma at 3.24 mV.
 
 The same reading found two more loads left from before the core was drawn. The opened stage of the
 ``loop`` and ``noise`` benches carried the core's schematic wire estimates (12 fF on each summing

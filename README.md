@@ -25,7 +25,7 @@ logic, so there is no logic bench or flow.
 ## Results
 
 The figures below come from two runs of `signoff`, as `make test` runs them in `.ci/run` on a clean
-clone of commit 06fdbf4: `signoff run signoff/tayres.toml` (the whole stage at every corner) and `signoff run signoff/core.toml` (the drawn
+clone of commit 14e8a2f: `signoff run signoff/tayres.toml` (the whole stage at every corner) and `signoff run signoff/core.toml` (the drawn
 core: DRC, LVS, extraction and row (1)). In both, the core (OTA, CMFB, CS and CF with their gates) is
 the layout extracted by Magic with capacitance only, and the other blocks are their schematics with
 junction areas and estimated wire loads. `loop` and `noise` open the stage inside, so they build it
@@ -42,11 +42,11 @@ corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C) 
 | (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.447 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
 | settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.757 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met (attempt 2) |
 | (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
-| (3) hold_pm: hold-loop phase margin | at least 60 deg | 90.1 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
-| sample_pm: sampling-loop phase margin | at least 60 deg | 78.2 deg | ss_cold | schematic, `signoff run signoff/tayres.toml` | met |
-| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.6 deg | ff_cold | schematic, `signoff run signoff/tayres.toml` | met |
-| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.255 mV (sampling 0.214, hold 0.139) | tt, 100 C | schematic, `signoff run signoff/tayres.toml` | met |
-| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.25 mV | tt | schematic, `signoff run signoff/tayres.toml` | met |
+| (3) hold_pm: hold-loop phase margin | at least 60 deg | 88.9 deg | ss_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
+| sample_pm: sampling-loop phase margin | at least 60 deg | 75.6 deg | ss_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
+| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.9 deg | ff_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
+| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.252 mV (sampling 0.211, hold 0.137) | tt, 100 C | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
+| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.24 mV | tt | schematic, `signoff run signoff/tayres.toml` | met |
 | (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core, `signoff run signoff/tayres.toml` | met |
 | (7) sndr: model, 2.4 MHz input | at least 57 dB | none | ss_hot, ss_cold | model, `signoff run signoff/tayres.toml` | open: no model yet |
 | agreement: model against transistors on a ramp | at most 0.4 mV | none | tt | model, `signoff run signoff/tayres.toml` | open: no model yet |
@@ -59,19 +59,22 @@ Rows of the project's own, from the same runs:
 |---|---|---|---|---|
 | coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.043 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
 | coupling_clocks: coupling of p1 and of p2 to sumn minus that to sump | at most 0.05 fF | 0.000 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
-| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 18.5 mV | tt, 100 C | schematic, `signoff run signoff/tayres.toml` |
+| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 19.2 mV | tt, 100 C | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` |
 | boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic, `signoff run signoff/tayres.toml` |
 | refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic, `signoff run signoff/tayres.toml` |
 | ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.149 mV | ss_hot | schematic, `signoff run signoff/tayres.toml` |
 | ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.168 mV | ff, 1.62 V, 100 C | schematic, `signoff run signoff/tayres.toml` |
-| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.99 ns | tt | schematic, `signoff run signoff/tayres.toml` |
-| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.66 ns | tt | schematic, `signoff run signoff/tayres.toml` |
-| decision_corners: the same without mismatch | at most 3 ns | 1.70 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
+| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.96 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
+| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.69 ns | tt | schematic, `signoff run signoff/tayres.toml` |
+| decision_corners: the same without mismatch | at most 3 ns | 1.77 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
+| clock_load_p1a, clock_load_p1ab: the stage's load on the phi1a buffers, charge of an edge over the supply | at most 195 fF, 215 fF (the block benches' loads) | 176 fF, 196 fF | ss_hot | extracted core, `signoff run signoff/tayres.toml` |
+| clock_load_p1, _p1b, _p2, _p2b: the same on the phi1 and phi2 buffers | at most 85, 115, 100, 100 fF | 77, 104, 92, 92 fF | ff_cold, ss_hot | extracted core, `signoff run signoff/tayres.toml` |
+| wires_in_step: benches/core_wires.spice against the extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted core, `signoff run signoff/core.toml` |
 
 Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
 current through the unity-feedback gates, and in hold it is the charge that the load copy samples at
 the fall of phi2a. The shares that are printed beside it and not counted are the load copy's own
-devices (0.185 mV in hold, 0.001 mV in sampling) and the bench's sources (0.013 mV in sampling). The figure is an estimate from `.noise`
+devices (0.184 mV in hold, 0.001 mV in sampling) and the bench's sources (0.012 mV in sampling). The figure is an estimate from `.noise`
 in each frozen phase, because ngspice has no periodic noise analysis.
 
 Open items, listed in signoff/pending with their reasons: rows (7) sndr and agreement, the model, the
@@ -122,9 +125,9 @@ On a fresh machine with the tools below, from a clone:
 `make test` is what `.ci/run` calls. It runs the tests of the project's own measurements
 (`python3 -m unittest` on tests/), draws the core (`make layout`), then runs `signoff run` on
 signoff/core.toml and signoff/tayres.toml and prints the open items. On a clean clone with an empty
-HOME on 8 cores, the whole `.ci/run` of commit 06fdbf4 took 1408 s, of which the core's rows took 106 s
-and the whole stage's 1088 s; the ramp bench on the extracted core is the longest single run, about
-700 s at ff_cold. The last line of each `signoff run` is its verdict: only SIGNOFF PASS
+HOME on 8 cores, the whole `.ci/run` of commit 14e8a2f took 1263 s, of which the core's rows took 112 s
+and the whole stage's 965 s; the ramp bench on the extracted core is the longest single run, about
+490 s at ff_cold. The last line of each `signoff run` is its verdict: only SIGNOFF PASS
 is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
