@@ -4,10 +4,14 @@ PDK ?= sky130A
 export PDK
 PYTHON_EXE ?= python3
 
+# the model's packages, in a virtual environment under build/
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
 LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test residue signoff crossings clean
+.PHONY: all netlists test residue signoff crossings clean venv datasheet
 .PHONY: layout layout-png core-wires
 
 all: residue
@@ -15,12 +19,12 @@ all: residue
 netlists: $(NETLISTS)
 
 # main job: the residue bench at the typical corner, with the core drawn and extracted
-residue: netlists layout
+residue: netlists layout venv
 	signoff sim signoff/tayres.toml residue --corner tt
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-test: netlists layout
-	@status=0; python3 -m unittest discover -s tests -v || status=1; \
+test: netlists layout venv
+	@status=0; $(PYTHON) -m pytest tests -q -rxX || status=1; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		signoff run $$config || status=1; \
 	done; \
@@ -30,6 +34,13 @@ test: netlists layout
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: netlists layout
 	python3 benches/crossings.py
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: model/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r model/requirements.txt
+	@touch $@
 
 build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -50,6 +61,15 @@ build/layout/core.gds: layout/core.tcl
 core-wires: netlists layout
 	signoff sim signoff/core.toml coupling --corner tt
 	python3 layout/wires.py build/signoff/core.sim.coupling/spec/coupling/tt/cells.spice --write benches/core_wires.spice
+
+# the datasheet's plots, each from a fresh run of the bench that its caption names
+datasheet: netlists layout venv
+	signoff sim signoff/tayres.toml agreement --corner tt
+	signoff sim signoff/tayres.toml step --samples 0
+	signoff sim signoff/tayres.toml model --corner ss_hot
+	signoff sim signoff/tayres.toml noise --corner tt
+	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
 
 layout-png: build/layout/core.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png

@@ -76,6 +76,11 @@ let share = (200n - time[next - 1])/(time[next] - time[next - 1])
 let qstart = charge[next - 1] + share*(charge[next] - charge[next - 1])
 let iavg = (charge[last] - qstart)/(time[last] - 200n)
 
+* delay of the phi1a gates' turn-off from the bench clock's 50% point, for the model's sampling instant
+let clock = @vphi1a[pulse]
+let source_fall = clock[2] + clock[6] + clock[3] + clock[5] + clock[4]/2
+let delay_p1a = (fall_vh_p1a + rise_vh_p1ab)/2 - source_fall
+
 let lead_rise_ns = lead_rise * 1e9
 let lead_fall_ns = lead_fall * 1e9
 let edge_ns = edge * 1e9
@@ -86,5 +91,7 @@ echo "lead_fall_ns = $&lead_fall_ns"
 echo "edge_ns = $&edge_ns"
 echo "skew_ns = $&skew_ns"
 echo "current_ua = $&current_ua"
+let delay_p1a_ns = delay_p1a * 1e9
+echo "delay_p1a_ns = $&delay_p1a_ns"
 .endc
 .end

@@ -57,6 +57,12 @@ foreach phase 1 2
     noise v(charge_sumn, charge_sump) vinp dec 20 1k 10g 1
   end
 
+  * density of the frozen charge in this phase, for the datasheet's plot
+  set summary = $curplot
+  setplot previous
+  wrdata noise_{$pname}.txt onoise_spectrum
+  setplot $summary
+
   * squares of each device's integrated noise: the stage's own by block, the load copy's, the bench's
   * the summary lists every device's total followed by its sources, which the grep leaves out
   * a let in the summary plot takes milliseconds, so the sums are kept in the small const plot
@@ -123,6 +129,8 @@ echo "capacitors from the gains at 10 kHz: CS $&cs_pf pF, CF $&cf_pf pF, the loa
 let sample_gain = $sample_gain
 let hold_gain = $hold_sampled*cs
 let sample_share = const.sample_share/sample_gain^2*1e6
+echo "sample_gain = $&sample_gain"
+echo "hold_gain = $&hold_gain"
 let hold_share = const.hold_share/hold_gain^2*1e6
 
 let value = sqrt(sample_share[0])

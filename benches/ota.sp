@@ -40,7 +40,7 @@ cshm shm 0 1
 
 .control
 set num_threads=1
-save v(vid) v(outpa) v(outma) i(vshp) i(vddla)
+save v(vid) v(outpa) v(outma) i(vshp) i(vddla) i(eina)
 
 * gain against swing and static error at a 0.5 v residue
 * crossings are interpolated from the vectors, because meas would print each one
@@ -53,10 +53,10 @@ let sweep = v(vid)
 let points = length(sweep)
 let index = vector(points)
 let middle = floor(mean(sweep lt 0)*points + 0.5)
-let vid_at = vector(9)
-let gain_at = vector(9)
+let vid_at = vector(13)
+let gain_at = vector(13)
 let slot = 0
-foreach level 0 0.2 -0.2 0.4 -0.4 0.5 -0.5 0.6 -0.6
+foreach level 0 0.2 -0.2 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.1 -0.1 0.3 -0.3
   if $level ge 0
     let start = vecmax((vod lt $level)*(index le middle)*index)
     let next = points - vecmax((vod ge $level)*(index gt start)*(points - index))
@@ -92,6 +92,14 @@ echo "gain_db_100 = $&gain100"
 echo "gain_db_200 = $&gain200"
 echo "gain_db_300 = $&gain300"
 
+* input against output swing, offset removed, for the model
+let slot = 1
+foreach name p200 m200 p400 m400 p500 m500 p600 m600 p100 m100 p300 m300
+  let input = (vid_at[slot] - vid_at[0])*1e6
+  echo "input_uv_{$name} = $&input"
+  let slot = slot + 1
+end
+
 * supply current of ota and bias at zero input
 let share = -sweep[middle - 1]/(sweep[middle] - sweep[middle - 1])
 let idd = i(vddla)[middle - 1] + share*(i(vddla)[middle] - i(vddla)[middle - 1])
@@ -106,5 +114,9 @@ let next = floor(mean(freq lt 1e4)*length(freq) + 0.5)
 let share = (1e4 - freq[next - 1])/(freq[next] - freq[next - 1])
 let gm = (gmside[next - 1] + share*(gmside[next] - gmside[next - 1]))*1000
 echo "gm_ms = $&gm"
+
+* gate capacitance of one input, drains at ac ground
+let cin = abs(imag(i(eina)[next - 1] + share*(i(eina)[next] - i(eina)[next - 1])))/(2*pi*1e4*0.5)*1e15
+echo "input_ff = $&cin"
 .endc
 .end

@@ -37,10 +37,13 @@ let vsupply = @vdd_dut[dc]
 * residue at the fall of phi2a and 60 ns after phi2 rises, after each step, from the fourth period on
 * values between time points are interpolated from the vectors, because meas would print each one
 let output = v(outp) - v(outm)
+wrdata step_output.txt output
 let points = length(time)
 let hold = tper/2 - 10e-9
 let worst = 0
 let worst_60ns = 0
+let slew_rise = 1e3
+let slew_fall = 1e3
 let k = 3
 while k lt 7
   let tbit = k*tper + tper/2 + 10e-9
@@ -77,8 +80,33 @@ while k lt 7
   if err_60ns gt worst_60ns
     let worst_60ns = err_60ns
   end
+
+  * steepest slope towards the held value over 2 ns in the first 30 ns of the hold: the model takes it
+  * as the slew rate, a low estimate where the settling is linear
+  * the feedthrough of the plate step moves the output away from its value, so the sign drops it
+  let toward = 2*(ideal gt 0) - 1
+  let steepest = 0
+  let tslope = k*tper + tper/2
+  while tslope lt k*tper + tper/2 + 30e-9
+    let next = floor(mean(time lt tslope)*points + 0.5)
+    let share = (tslope - time[next - 1])/(time[next] - time[next - 1])
+    let vfrom = output[next - 1] + share*(output[next] - output[next - 1])
+    let tto = tslope + 2e-9
+    let next = floor(mean(time lt tto)*points + 0.5)
+    let share = (tto - time[next - 1])/(time[next] - time[next - 1])
+    let vto = output[next - 1] + share*(output[next] - output[next - 1])
+    let steepest = max(steepest, toward*(vto - vfrom)/2)
+    let tslope = tslope + 0.25e-9
+  end
+  if ideal gt 0
+    let slew_rise = min(slew_rise, steepest)
+  else
+    let slew_fall = min(slew_fall, steepest)
+  end
   let k = k + 1
 end
+echo "slew_rise_v_per_ns = $&slew_rise"
+echo "slew_fall_v_per_ns = $&slew_fall"
 echo "error_mv = $&worst"
 
 * the hold is 40 ns at 10 MS/s, so the 60 ns point exists only at the slower rates

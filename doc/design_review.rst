@@ -87,7 +87,9 @@ schematic and from a fresh reading of the changed plan.
      - serious
      - For agreement the model takes the transistor run's own bits, runs without noise, and samples at
        the delayed instant of R11.
-     - Row agreement; model tests (the model is not built yet and stands in the open items).
+     - Row agreement (command bench ``agreement``, tt, extracted core against the model); tests
+       ``test_bit_sets_the_plate_even_across_the_threshold`` and ``test_known_delay_on_a_ramp`` in
+       tests/test_model.py.
    * - R10
      - At 10 MS/s the hold is 40 ns, and an OTA biased for 90 ns leaves about 8 mV of settling error.
      - minor
@@ -98,9 +100,11 @@ schematic and from a fresh reading of the changed plan.
        unity-feedback output resistance by 2 to 3 ns, so on a 2.4 MHz full-scale sine the bit is decided
        on a value 27 to 39 mV away from the one held.
      - minor
-     - The delay is a model parameter taken from block benches at each corner, and the swing budget
-       carries it.
-     - Row sndr at the slow corners (model, not built yet).
+     - The delay is a model parameter, the summing node's capacitance (read from the extracted netlist,
+       with the OTA's gate capacitance from ``ota``) over the OTA's gm from ``ota``, at each corner.
+       The swing budget carries it.
+     - Row sndr at ss_hot and ss_cold (command bench ``model``, which prints aperture_ns and
+       residue_peak_v); test ``test_known_delay_on_a_ramp`` in tests/test_model.py.
    * - R12
      - With CF shorted across the OTA during sampling, CF holds no charge, so the hold output carries
        the OTA offset: a 5 mV offset gave 4.96 mV of residue error.

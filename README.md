@@ -6,7 +6,9 @@ feedback and CS charges to the input less the OTA offset, with the output-side p
 so that CF stores the offset too. At the early falling edge of phi1a a comparator fed from the sampling
 switches decides one bit. In hold the bottom plates of CS go to refp or refm by that bit, so the output
 is Vin - Vref/2 or Vin + Vref/2 and the OTA swings only half of the 2 Vpp input range. The IP has no
-logic, so there is no logic bench or flow.
+logic, so there is no logic bench or flow. A Python model of the stage's errors and noise, with its
+parameters from block benches at each corner, gives the SNDR behind an ideal quantizer. The datasheet
+is doc/datasheet.rst.
 
 ```
                  p1                  p1a: unity feedback, CF plate at vcm
