@@ -134,7 +134,7 @@ quantizes the residue with an ideal quantizer of 1.95 mV steps over +/-0.6 V, ad
 prints ``sndr_db`` (noise drawn from the corner's seed), with ``sndr_noiseless_db`` beside it.
 ``agreement`` runs the ``ramp`` bench on the transistors at tt and the model on the same inputs with
 the transistors' own bits and no noise, and prints ``rms_mv``. ``model_static`` keeps only the static
-error and the capacitors, and runs in seconds at every corner.
+error and the capacitors, and runs in seconds at the slow corners.
 
 The model's linear settling has one time constant, that of the hold loop. The transistors' step
 also has a slower tail of about 15 ns below a few millivolts at the slow corners (see the settling

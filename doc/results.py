@@ -5,6 +5,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from crossings import limit  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # where each row's figure comes from
@@ -51,15 +54,6 @@ def read_run(folder):
 
 def number(value):
     return f"{value:.4g}"
-
-
-def limit(row):
-    parts = []
-    if "min" in row:
-        parts.append(f"at least {row['min']}")
-    if "max" in row:
-        parts.append(f"at most {row['max']}")
-    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
 
 
 def table(configs):
