@@ -136,13 +136,36 @@ prints ``sndr_db`` (noise drawn from the corner's seed), with ``sndr_noiseless_d
 the transistors' own bits and no noise, and prints ``rms_mv``. ``model_static`` keeps only the static
 error and the capacitors, and runs in seconds at the slow corners.
 
+At the slow corners the ``model`` bench of the whole run named in the README printed:
+
+=============================== ========= =========
+Figure                          ss_hot    ss_cold
+=============================== ========= =========
+CS, CF (pF)                     1.768     1.768
+summing node's other load (pF)  0.424     0.444
+beta                            0.446     0.444
+hold-loop tau (ns)              4.32      2.58
+slew rate (V/ns)                0.075     0.081
+aperture (ns)                   2.39      2.03
+phi1a buffer delay (ns)         0.58      0.62
+comparator offset (mV)          -0.049    0.049
+noise, sampling and hold (mV)   0.223,    0.236,
+                                0.125     0.108
+largest residue (V)             0.535     0.529
+SNDR without noise (dB)         61.80     61.78
+SNDR (dB)                       61.02     60.88
+=============================== ========= =========
+
+The ideal quantizer alone gives 62.0 dB on this sine (a perfect stage through the same code), so the
+stage's static error and settling cost about 0.2 dB and its noise about 0.9 dB.
+
 The model's linear settling has one time constant, that of the hold loop. The transistors' step
 also has a slower tail of about 15 ns below a few millivolts at the slow corners (see the settling
 plot), which at ss_cold still moves the residue by 0.05 mV in the last 10 ns of the hold. The model
 leaves that tail out, and also the charge injection and clock coupling of the switches, the
 comparator's noise, and the lag of the 50 ohm source and the input switch ahead of CS (about
-0.15 ns, which the comparator sees as well). On the ramp at tt the model and the transistors differ by 0.106 mV on average and
-0.117 mV rms. The cause of the mean difference was not separated.
+0.15 ns, which the comparator sees as well). On the ramp at tt the model and the transistors
+differ by 0.106 mV on average and 0.117 mV rms. The cause of the mean difference was not separated.
 
 .. figure:: residue_tt.png
 

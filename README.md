@@ -27,7 +27,7 @@ is doc/datasheet.rst.
 ## Results
 
 The figures below come from two runs of `signoff`, as `make test` runs them in `.ci/run` on a clean
-clone of commit 76f14de: `signoff run signoff/tayres.toml` (the whole stage at every corner, and the
+clone of commit efb82df: `signoff run signoff/tayres.toml` (the whole stage at every corner, and the
 model) and `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and row (1)). In both,
 the core (OTA, CMFB, CS and CF with their gates) is the layout extracted by Magic with capacitance only,
 and the other blocks are their schematics with junction areas and estimated wire loads. `loop` and
@@ -38,7 +38,7 @@ figures with the extraction's capacitance. Rows (7) sndr and sndr_static come fr
 with its parameters from block benches at the same corner, and agreement compares the model with the
 extracted core. Each figure is the worst over the corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V,
 100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes.
-The datasheet (doc/datasheet.rst) gives every row at each corner.
+Both runs end SIGNOFF PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 
 | Row | Limit | Worst value | Where | Source and run | Status |
 |---|---|---|---|---|---|
@@ -53,8 +53,8 @@ The datasheet (doc/datasheet.rst) gives every row at each corner.
 | (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.252 mV (sampling 0.211, hold 0.137) | tt, 100 C | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
 | (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.24 mV | tt | schematic, `signoff run signoff/tayres.toml` | met |
 | (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core, `signoff run signoff/tayres.toml` | met |
-| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | SNDR_WORST dB | SNDR_WHERE | model, parameters from block benches, `signoff run signoff/tayres.toml` | met |
-| agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | AGREE mV | tt | model against the extracted core, `signoff run signoff/tayres.toml` | met |
+| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.9 dB (61.0 at ss_hot) | ss_cold | model, parameters from block benches, `signoff run signoff/tayres.toml` | met |
+| agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.117 mV (mean 0.106, largest 0.195) | tt | model against the extracted core, `signoff run signoff/tayres.toml` | met |
 | startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.169 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml` | met |
 | settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.538 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
 
@@ -74,7 +74,7 @@ Rows of the project's own, from the same runs:
 | decision_corners: the same without mismatch | at most 3 ns | 1.77 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
 | clock_load_p1a, clock_load_p1ab: the stage's load on the phi1a buffers, charge of an edge over the supply | at most 195 fF, 215 fF (the block benches' loads) | 176 fF, 196 fF | ss_hot | extracted core, `signoff run signoff/tayres.toml` |
 | clock_load_p1, _p1b, _p2, _p2b: the same on the phi1 and phi2 buffers | at most 85, 115, 100, 100 fF | 77, 104, 92, 92 fF | ff_cold, ss_hot | extracted core, `signoff run signoff/tayres.toml` |
-| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | STATIC dB | STATIC_WHERE | model, parameters from the `ota` bench and the netlist, `signoff run signoff/tayres.toml` |
+| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | 61.8 dB | ss_cold | model, parameters from the `ota` bench and the netlist, `signoff run signoff/tayres.toml` |
 | wires_in_step: benches/core_wires.spice against the extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted core, `signoff run signoff/core.toml` |
 
 Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
@@ -95,7 +95,9 @@ Planted faults, each a patch that signoff applies to a copy: tests/faults/clkbuf
 (the phi1a buffer chain fed from phi1) turns clock_lead_rise from met to missed,
 tests/faults/bias_cascode_tail_short.patch (the long device under the NMOS cascode bias diode drawn
 3 um long instead of 7 um, which takes about 20 dB off the OTA's gain) turns the model's sndr_static
-from met to missed, and tests/faults/core_cf_column_on_sump.patch (one CF column of the array on the
+from met to missed at ss_hot and ss_cold (the row's corners; at tt and ff_cold the fault leaves the
+`ota` bench no crossing, failure note "Model fault voided at tt and ff_cold"), and
+tests/faults/core_cf_column_on_sump.patch (one CF column of the array on the
 other summing node) fails the core's LVS. All three are caught in the runs above.
 
 ## Behavioural model
@@ -127,7 +129,7 @@ transistors' bits and no noise, and prints rms_mv; `model_static` keeps only the
 capacitors and runs in seconds at the slow corners, which the model's fault aims at. To run one while designing:
 
     signoff sim signoff/tayres.toml model --corner ss_hot      # about 4 minutes
-    signoff sim signoff/tayres.toml agreement --corner tt      # about 6 minutes
+    signoff sim signoff/tayres.toml agreement --corner tt      # about 8 minutes
 
 The model leaves out the charge injection of the switches, the comparator's noise and the slower
 settling tail that the transistors show at the slow corners (0.05 mV in the last 10 ns of the hold at
@@ -172,7 +174,9 @@ On a fresh machine with the tools below, from a clone:
 pytest and matplotlib at the versions in model/requirements.txt (`make venv`, from the Python package
 index), runs the tests of the project's own code with pytest (tests/), draws the core (`make layout`),
 then runs `signoff run` on signoff/core.toml and signoff/tayres.toml and prints the open items. On a
-clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit 76f14de took CI_TIME s. The
+clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit efb82df took 1408 s, of which
+the core's rows took 113 s and the whole stage's 1066 s; the longest single runs are the ramp bench on
+the extracted core (483 s at ff_cold) and the agreement bench (446 s at tt, with its own ramp). The
 last line of each `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in signoff/pending.
 
