@@ -28,9 +28,9 @@ class Corner:
                    if not environ.get(name)]
         if missing:
             raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
-        self.header = Path(environ["SIGNOFF_HEADER"])
-        self.netlist = Path(environ["SIGNOFF_NETLIST"])
-        self.folder = Path(environ["SIGNOFF_DIR"])
+        self.header = Path(environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(environ["SIGNOFF_VDD"])
         self.name = environ.get("SIGNOFF_CORNER", "")
         self.seed = int(environ.get("SIGNOFF_SEED") or 1)

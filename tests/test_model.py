@@ -1,10 +1,11 @@
 import math
+import tempfile
 import unittest
 from pathlib import Path
 
 import numpy as np
 
-from model import parameters, stage
+from model import decks, parameters, stage
 from model.stimulus import Harness, StimulusError, value
 
 CASES = Path(__file__).parent / "cases"
@@ -163,6 +164,53 @@ class Stimulus(unittest.TestCase):
             value("{tper*2}", {})
         with self.assertRaises(StimulusError):
             value("{__import__('os')}", {})
+
+
+class Composition(unittest.TestCase):
+    def corner(self, **changes):
+        environ = {"SIGNOFF_HEADER": str(CASES / "model_deck" / "header.spice"),
+                   "SIGNOFF_NETLIST": str(CASES / "model_deck" / "netlist.spice"),
+                   "SIGNOFF_DIR": "/nonexistent", "SIGNOFF_VDD": "1.62", "SIGNOFF_SEED": ""}
+        environ.update(changes)
+        return decks.Corner({name: text for name, text in environ.items() if text is not None})
+
+    def test_deck_at_a_corner(self):
+        lines = decks.compose(CASES / "model_deck" / "deck.sp", self.corner()).splitlines()
+        text = "\n".join(lines)
+
+        # the kit call and the deck's own copy of the listed cell go, the level above it stays
+        self.assertTrue(lines[0].startswith("composition case"))
+        self.assertIn(f".include {CASES / 'model_deck' / 'header.spice'}", lines[1])
+        self.assertIn(f".include {CASES / 'model_deck' / 'netlist.spice'}", lines[2])
+        self.assertNotIn(".lib", text)
+        self.assertNotIn("r1 inp out 1k", text)
+        self.assertIn(".subckt stage a b", text)
+
+        # the corner's supply and mismatch switch come after the deck's own
+        self.assertLess(lines.index(".param vdd=1.8"), lines.index(".param vdd=1.62"))
+        self.assertIn(".param MC_MM_SWITCH=0", lines[lines.index(".param vdd=1.62"):])
+        self.assertEqual(lines[-1], ".end")
+        self.assertEqual(self.corner().seed, 1)
+
+    def test_missing_environment_fails(self):
+        with self.assertRaisesRegex(decks.SimulationError, "SIGNOFF_NETLIST"):
+            self.corner(SIGNOFF_NETLIST=None)
+        with self.assertRaisesRegex(decks.SimulationError, "missing"):
+            self.corner(SIGNOFF_HEADER=str(CASES / "model_deck" / "absent.spice"))
+
+    def test_figures_of_a_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            figures, _ = decks.run("figures", self.corner(SIGNOFF_DIR=folder), CASES / "model_deck" / "figures.sp")
+        self.assertAlmostEqual(figures["gain"], 0.5, places=9)
+
+    def test_error_in_a_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(decks.SimulationError, "nowhere"):
+                decks.run("broken", self.corner(SIGNOFF_DIR=folder), CASES / "model_deck" / "broken.sp")
+
+    def test_missing_include_fails(self):
+        with self.assertRaisesRegex(decks.SimulationError, "cannot find"):
+            decks.resolve("absent.spice", CASES / "model_deck")
 
 
 if __name__ == "__main__":

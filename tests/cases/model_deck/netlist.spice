@@ -1,0 +1,3 @@
+.subckt ota inp inm out
+r1 inp out 2k
+.ends ota

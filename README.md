@@ -135,7 +135,7 @@ The model leaves out the charge injection of the switches, the comparator's nois
 settling tail that the transistors show at the slow corners (0.05 mV in the last 10 ns of the hold at
 ss_cold). The SNDR counts the stage's own noise and not the load copy's, which belongs to the next
 stage. The tests in tests/test_model.py and tests/test_spectrum.py check the equations, the parameter
-reading and the SNDR code against cases with known answers. One case is a listed miss: an
+reading, the decks' set-up at a corner and the SNDR code against cases with known answers. One case is a listed miss: an
 8,192-sample record of 3,930 periods, which repeats the 4,096-sample record, is rejected by the SNDR
 code (`xfail` in tests/test_spectrum.py), while the same length with 3,931 periods passes.
 
