@@ -159,6 +159,8 @@ def unit_capacitances(corner):
             figures, _ = decks.run(f"mim_{width}x{length}".replace(".", "p"), corner, "benches/mim.sp",
                                    params=[("w", width), ("l", length)])
             known[size] = figure(figures, "mim", "unit_ff") * 1e-15
+            if not known[size] > 0:
+                raise ParameterError(f"the mim bench gives {known[size]} F for a {width} x {length} um unit")
         return known[size]
     return unit
 

@@ -74,7 +74,7 @@ Rows of the project's own, from the same runs:
 | decision_corners: the same without mismatch | at most 3 ns | 1.77 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
 | clock_load_p1a, clock_load_p1ab: the stage's load on the phi1a buffers, charge of an edge over the supply | at most 195 fF, 215 fF (the block benches' loads) | 176 fF, 196 fF | ss_hot | extracted core, `signoff run signoff/tayres.toml` |
 | clock_load_p1, _p1b, _p2, _p2b: the same on the phi1 and phi2 buffers | at most 85, 115, 100, 100 fF | 77, 104, 92, 92 fF | ff_cold, ss_hot | extracted core, `signoff run signoff/tayres.toml` |
-| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | 61.8 dB | ss_cold | model, parameters from the `ota` bench and the netlist, `signoff run signoff/tayres.toml` |
+| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | 61.8 dB | ss_cold | model, parameters from the `ota` and `mim` benches and the netlist, `signoff run signoff/tayres.toml` |
 | wires_in_step: benches/core_wires.spice against the extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted core, `signoff run signoff/core.toml` |
 
 Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
