@@ -27,7 +27,7 @@ is doc/datasheet.rst.
 ## Results
 
 The figures below come from two runs of `signoff`, as `make test` runs them in `.ci/run` on a clean
-clone of commit cfcd1fa: `signoff run signoff/tayres.toml` (the whole stage at every corner, and the
+clone of commit b1301e9: `signoff run signoff/tayres.toml` (the whole stage at every corner, and the
 model) and `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and row (1)). In both,
 the core (OTA, CMFB, CS and CF with their gates) is the layout extracted by Magic with capacitance only,
 and the other blocks are their schematics with junction areas and estimated wire loads. `loop` and
@@ -174,9 +174,9 @@ On a fresh machine with the tools below, from a clone:
 pytest and matplotlib at the versions in model/requirements.txt (`make venv`, from the Python package
 index), runs the tests of the project's own code with pytest (tests/), draws the core (`make layout`),
 then runs `signoff run` on signoff/core.toml and signoff/tayres.toml and prints the open items. On a
-clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit cfcd1fa took 1301 s, of which
-the core's rows took 86 s and the whole stage's 1008 s; the longest single runs are the ramp bench on
-the extracted core (461 s at ff_cold) and the agreement bench (441 s at tt, with its own ramp). The
+clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit b1301e9 took 1324 s, of which
+the core's rows took 96 s and the whole stage's 1006 s; the longest single runs are the ramp bench on
+the extracted core (459 s at ff_cold) and the agreement bench (423 s at tt, with its own ramp). The
 last line of each `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the list in signoff/pending.
 
