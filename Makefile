@@ -50,11 +50,14 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 # the drawn core, flat, from the kit's device generators
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: build/layout/core.gds
+# one script a drawn block, each sourcing layout/draw.tcl
+DRAWN := $(filter-out draw tayres,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-build/layout/core.gds: layout/core.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
 # the extraction's capacitances for the stage that the loop and noise benches open (row wires_in_step)
