@@ -1,17 +1,20 @@
 * control lines that loop.sp and noise.sp include in their loop over $phase (1 hold, 2 sampling)
 
-* settle with the real clocks, once: end of the fourth hold, then end of the fifth sampling phase
+* settle with the real clocks, once: end of the eighth hold, then end of the ninth sampling phase
+* the switched-capacitor cmfb takes about eight periods from power-up to bring the output common mode
+* within 5 mV of where it settles; after four it was still 19 mV off at tt and 100 C
 if $phase = 1
   let clock = @vphi1_src[pulse]
   let tper = clock[6]
   let vsupply = @vdd_dut[dc]
   set vsupply = "$&vsupply"
-  let thold = 4*tper - 20e-9
-  let tsample = 4.5*tper - 10e-9
+  let thold = 8*tper - 20e-9
+  let tsample = 8.5*tper - 10e-9
   set thold = "$&thold"
   set tsample = "$&tsample"
   let tstop = tsample + 1e-9
-  tran 0.1n $&tstop
+  let tstep = tper/2000
+  tran $&tstep $&tstop
   set settled_plot = $curplot
   set worst_cm = 0
 end
