@@ -42,11 +42,36 @@ cshm shm 0 1
 set num_threads=1
 save v(vid) v(outpa) v(outma) i(vshp) i(vddla) i(eina)
 
-* gain against swing and static error at a 0.5 v residue
+* window of the sweep: coarse sweeps outward from zero input until the output passes 0.7 V either way,
+* wide enough for a gain of 20 dB, so that an ota far off its design still gives every figure
+* each sweep starts at zero input, because at the crossing ss, 1.98 V, 0 C some points beyond 1 V of
+* output fall onto a false solution with both outputs near the supply
+foreach direction 1 -1
+  let reach = $direction*0.1
+  let pitch = $direction*40e-6
+  dc vid 0 $&reach $&pitch
+  let vod = $direction*(v(outpa) - v(outma))
+  let points = length(vod)
+  let index = vector(points)
+  let first = points - vecmax((vod ge 0.7)*(points - index))
+  if first ge points
+    echo "the output does not reach 0.7 V within 100 mV of input: gain below 20 dB"
+    let first = gain_below_20_db_voids_the_run
+  end
+  let edge = v(vid)[first]
+  if $direction > 0
+    set high = "$&edge"
+  else
+    set low = "$&edge"
+  end
+end
+let pitch = ($high - $low)/1000
+set pitch = "$&pitch"
+
+* gain against swing and static error at a 0.5 v residue, over that window
 * crossings are interpolated from the vectors, because meas would print each one
-* each crossing is searched outward from zero input, because at the crossing ss, 1.98 V, 0 C some sweep
-* points beyond 1 V of output fall onto a false solution with both outputs near the supply
-dc vid -1.5m 1.5m 3u
+* each crossing is searched outward from zero input, which keeps clear of any false solution at the ends
+dc vid $low $high $pitch
 let vod = v(outpa) - v(outma)
 let gain = deriv(vod)
 let sweep = v(vid)
