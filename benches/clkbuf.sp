@@ -4,6 +4,7 @@ clock buffers: phase lead, edges and supply current
 
 .param vdd=1.8
 .param tper=200n
+.csparam tper={tper}
 
 vsup vdd 0 {vdd}
 
@@ -23,7 +24,9 @@ xbuf vdd 0 phi1 phi1a phi2 p1 p1b p1a p1ab p2 p2b clkbuf
 .control
 set num_threads=1
 save v(vdd) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) vsup#branch
-tran 10p 400n
+let print_step = tper/20000
+let end_time = 2*tper
+tran $&print_step $&end_time
 let vh = v(vdd)[0] / 2
 let vlo = v(vdd)[0] * 0.1
 let vhi = v(vdd)[0] * 0.9

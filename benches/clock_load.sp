@@ -21,7 +21,7 @@ einm inm_src 0 vol='0.9 - 0.25'
 
 * each driver's output current is minus the sum of its two drain currents; the crowbar current
 * through both devices cancels in the sum, and the drivers' own drain junctions are counted
-.tran 0.02n {2*tper}
+.tran {tper/10000} {2*tper}
 .save @m.xdut.xclock.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm8.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xclock.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm10.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xclock.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm18.msky130_fd_pr__nfet_01v8[id]

@@ -2,6 +2,7 @@
 * a deck adds the models and the comparator and clkbuf netlists, and steps vd and vpre from its control section
 
 .param tper=200n
+.csparam tper={tper}
 .param ibias=10u
 .param vcm=0.9
 .param vd=0

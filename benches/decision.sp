@@ -8,6 +8,16 @@ comparator decision time beyond its systematic offset, no mismatch
 
 .control
 set num_threads=1
+
+* print steps from the period: decisions are timed to within 10 ps
+let print_step = tper/10000
+set coarse = "$&print_step"
+let print_step = tper/20000
+set fine = "$&print_step"
+let end_time = 0.525*tper
+set first = "$&end_time"
+let end_time = 1.525*tper
+set second = "$&end_time"
 save v(vdd) v(p1a) v(d) v(db)
 
 * binary search over one decision per step
@@ -19,7 +29,7 @@ repeat 8
   alterparam vd = $mid
   alterparam vpre = $mid
   reset
-  tran 20p 105n
+  tran $coarse $first
   let last = length(v(d)) - 1
   let high = v(d)[last] - v(db)[last]
   if high gt 0
@@ -41,7 +51,7 @@ let over = offset + 1e-3
 alterparam vd = $&over
 alterparam vpre = -100e-3
 reset
-tran 10p 305n
+tran $fine $second
 
 * first edges after 250 ns, interpolated from the vectors, because meas would print each one
 let vh = v(vdd)[0] / 2

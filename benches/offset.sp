@@ -9,6 +9,16 @@ comparator offset search, decision time and supply current
 
 .control
 set num_threads=1
+
+* print steps from the period: decisions are timed to within 10 ps
+let print_step = tper/10000
+set coarse = "$&print_step"
+let print_step = tper/20000
+set fine = "$&print_step"
+let end_time = 0.525*tper
+set first = "$&end_time"
+let end_time = 1.525*tper
+set second = "$&end_time"
 save v(vdd) v(p1a) v(d) v(db) v(inp) v(inm) vsup#branch
 
 * binary search over one decision per step
@@ -20,7 +30,7 @@ repeat 10
   alterparam vd = $mid
   alterparam vpre = $mid
   reset
-  tran 20p 105n
+  tran $coarse $first
   let last = length(v(d)) - 1
   let high = v(d)[last] - v(db)[last]
   if high > 0
@@ -38,7 +48,7 @@ let over = $offset + 1e-3
 alterparam vd = $&over
 alterparam vpre = -100e-3
 reset
-tran 10p 305n
+tran $fine $second
 
 * first edges after 250 ns, interpolated from the vectors, because meas would print each one
 let vh = v(vdd)[0] / 2

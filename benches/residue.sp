@@ -19,7 +19,7 @@ einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-.tran 0.1n {15*tper}
+.tran {tper/2000} {15*tper}
 .save v(outp) v(outm) v(d) v(diff) i(vdd_dut)
 
 .control

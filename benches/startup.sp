@@ -17,7 +17,7 @@ einp inp_src 0 vol='0.9 + 0.15'
 einm inm_src 0 vol='0.9 - 0.15'
 
 .options reltol=1e-4
-.tran 0.1n {20*tper}
+.tran {tper/2000} {20*tper}
 .save v(outp) v(outm) v(d)
 
 .control

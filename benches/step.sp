@@ -24,7 +24,7 @@ einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-.tran 0.1n {7*tper}
+.tran {tper/2000} {7*tper}
 .save v(outp) v(outm) v(d) v(diff)
 
 .control

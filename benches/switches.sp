@@ -56,7 +56,8 @@ x3 vdd vss in3 refp refm phi1 phi1b phi2 phi2b vss vdd side
 .control
 set num_threads=1
 let tstop = 2 * tper
-tran 0.05n $&tstop $&tper
+let tstep = tper/4000
+tran $&tstep $&tstop $&tper
 
 * windows in the second period, 2 ns long and ending at the named time
 let t0 = tper
