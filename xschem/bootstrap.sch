@@ -20,14 +20,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=2
 C {lab_pin.sym} 0 170 0 1 {name=l5 lab=top}
 C {lab_pin.sym} 0 230 0 1 {name=l6 lab=bot}
 T {boost cap, 0.8 pf against about 50 ff on the gate so that vgs stays near vdd} 70 190 0 0 0.2 0.2 {}
-C {capa.sym} 0 350 0 0 {name=C2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 320 0 1 {name=l7 lab=bot}
-C {lab_pin.sym} 0 380 0 1 {name=l8 lab=vss}
-T {estimate: mim bottom plates on bot} 70 340 0 0 0.2 0.2 {}
-C {capa.sym} 0 500 0 0 {name=C3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 470 0 1 {name=l9 lab=gate}
-C {lab_pin.sym} 0 530 0 1 {name=l10 lab=vss}
-T {estimate: gate wiring} 70 490 0 0 0.2 0.2 {}
+T {no wire estimates, because the cell is drawn and its extraction carries them} 0 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=bot}
 C {lab_pin.sym} 580 0 0 0 {name=l12 lab=clkb}
