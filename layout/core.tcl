@@ -138,8 +138,6 @@ path m3 0.6 0 [level_y fbm] 0 $exit_y $side_x $exit_y
 set fbp_x [expr {[column_x 2] + 4.0}]
 via 2 $fbp_x [level_y fbp]
 path m3 0.6 $fbp_x [level_y fbp] $fbp_x $exit_y [expr {-$side_x}] $exit_y
-pin botp m2 0 [level_y botp]
-pin botm m2 0 [level_y botm]
 
 # top plates leave downwards on metal5 over the dummy row; sump joins on metal4 (M),
 # sumn on metal5 below it (N), so the two cross on different layers
@@ -408,13 +406,10 @@ foreach bar $vbn_bars {stack 1 2 $tail_right_end $bar}
 foreach bar $cmc_bars {stack 1 2 $tail_left_end $bar}
 vwire m3 $tail_right_end [lindex $vbn_bars end] [lindex $vbn_bars 0] 0.4
 vwire m3 $tail_left_end [lindex $cmc_bars end] [lindex $cmc_bars 0] 0.4
-pin vbn m1 [expr {$tail_right_end - 0.5}] [lindex $vbn_bars 0]
 
 # cascode and load gates
-set bar [gate_bar $ncascode_row vbcn top 0]
-pin vbcn m1 [lindex [dict get $ncascode_row strips] 1 0] $bar
-set bar [gate_bar $pcascode_row vbcp top 0]
-pin vbcp m1 [lindex [dict get $pcascode_row strips] 1 0] $bar
+set vbcn_bar [gate_bar $ncascode_row vbcn top 0]
+set vbcp_bar [gate_bar $pcascode_row vbcp top 0]
 set vbp_bars {}
 set vbp_x [expr {-$pmos_half - 0.5}]
 foreach row $load_rows {
@@ -423,7 +418,6 @@ foreach row $load_rows {
     stack 1 2 $vbp_x $bar
 }
 vwire m3 $vbp_x [lindex $vbp_bars end] [lindex $vbp_bars 0] 0.4
-pin vbp m1 [expr {$vbp_x + 0.5}] [lindex $vbp_bars 0]
 
 # taps round each group; the PMOS group sits in one well
 tap_ring p [expr {-$nmos_ring}] $nmos_bottom $nmos_ring $nmos_top
@@ -434,8 +428,6 @@ foreach strip $strips_between {
     tap_strip $kind [expr {-$ring}] $ring $y
 }
 rect nwell [expr {-$pmos_ring - 0.6}] [expr {$pmos_bottom - 0.6}] [expr {$pmos_ring + 0.6}] [expr {$pmos_top + 0.6}]
-pin vss m1 0 [expr {$nmos_bottom + 0.13}]
-pin vdd m1 0 [expr {$pmos_bottom + 0.13}]
 
 # switch banks beside the NMOS group, p side on the left and its mirror image on the right:
 # transmission gates in one row, clock and signal tracks on metal3 above and below,
@@ -664,7 +656,6 @@ foreach side {1 -1} {
     # outputs reach down the trunk to the bank's track
     set output [string map $names outp]
     vwire m3 [dict get $trunk_x $output] [track_y bottom $output] [lindex [dict get $trunk_points $output] 0] 0.6
-    pin $output m3 [dict get $trunk_x $output] [track_y bottom $output]
 }
 
 # global lines under the PMOS group
@@ -681,6 +672,38 @@ foreach i {0 9} {
     set x [column_x $i]
     vwire m4 $x [expr {[row_y 0] - 1.0}] $ptap_y 0.6
     stack 0 3 $x $ptap_y
+}
+
+# exits on metal4 to the cell's edges, where the stage's wiring takes them: the bottom plates at the
+# top, clear of the fb exits; outputs, bias and supplies at the bottom, under the input pair and away
+# from the summing nodes, each crossing the global lines on a layer of its own
+set exit_top [expr {$exit_y + 1.0}]
+foreach {net x} [list botp -10.0 botm 10.0] {
+    stack 2 3 $x [level_y $net]
+    vwire m4 $x [level_y $net] $exit_top 0.6
+    pin $net m4 $x [expr {$exit_top - 0.3}]
+}
+set exit_bottom [expr {$pmos_bottom - 2.0 - 0.9 * [llength $global_nets] - 0.6}]
+proc nearest_gate {row x} {
+    set best [lindex [dict get $row gates] 0 0]
+    foreach gate [dict get $row gates] {
+        if {abs([lindex $gate 0] - $x) < abs($best - $x)} {set best [lindex $gate 0]}
+    }
+    return $best
+}
+set exits [list \
+    outp [dict get $trunk_x outp] [track_y bottom outp] 3 \
+    outm [dict get $trunk_x outm] [track_y bottom outp] 3 \
+    vbn $tail_right_end [lindex $vbn_bars end] 3 \
+    vbp $vbp_x [lindex $vbp_bars end] 3 \
+    vbcn [nearest_gate $ncascode_row -8.0] $vbcn_bar 1 \
+    vbcp [nearest_gate $pcascode_row 8.0] $vbcp_bar 1 \
+    vss -4.0 $nmos_bottom 1 \
+    vdd 4.0 $pmos_bottom 1]
+foreach {net x y first} $exits {
+    stack $first 3 $x $y
+    vwire m4 $x $exit_bottom $y 0.6
+    pin $net m4 $x [expr {$exit_bottom + 0.3}]
 }
 
 finish core
