@@ -12,7 +12,7 @@ LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists test residue signoff crossings clean venv datasheet
-.PHONY: layout layout-png core-wires
+.PHONY: layout layout-png core-wires stage-wires
 
 all: residue
 
@@ -22,12 +22,24 @@ netlists: $(NETLISTS)
 residue: netlists layout venv
 	signoff sim signoff/tayres.toml residue --corner tt
 
-# every configuration in signoff/, whole; only SIGNOFF PASS is signed off
+# every configuration in signoff/, whole; only SIGNOFF PASS is signed off. The whole stage's
+# configuration runs in the background on most of the cores while the small ones run beside it.
+CORES := $(shell nproc)
+SMALL_CORES := $(if $(filter 1 2,$(CORES)),1,2)
+LARGE_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 2 : 1 )))
+SMALL_CONFIGS := $(filter-out signoff/tayres.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists layout venv
 	@status=0; $(PYTHON) -m pytest tests -q -rxX || status=1; \
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		signoff run $$config || status=1; \
+	rm -f build/signoff-tayres.log build/signoff-tayres.status; \
+	( signoff run signoff/tayres.toml -j $(LARGE_CORES) > build/signoff-tayres.log 2>&1; \
+	  echo $$? > build/signoff-tayres.status ) & \
+	for config in $(SMALL_CONFIGS); do \
+		signoff run $$config -j $(SMALL_CORES) || status=1; \
 	done; \
+	wait; \
+	cat build/signoff-tayres.log; \
+	test "$$(cat build/signoff-tayres.status 2>/dev/null)" = 0 || status=1; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true; \
 	exit $$status
 
@@ -53,17 +65,27 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 # one script a drawn block, each sourcing layout/draw.tcl
 DRAWN := $(filter-out draw tayres,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/tayres.gds
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
 	@test -s $@
 
+# the stage places the drawn blocks and writes its abstract view beside its GDS
+build/layout/tayres.gds: layout/tayres.tcl layout/draw.tcl $(DRAWN:%=build/layout/%.gds)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tayres.tcl </dev/null
+	@test -s $@ && test -s build/layout/tayres.lef
+
 # the extraction's capacitances for the stage that the loop and noise benches open (row wires_in_step)
 core-wires: netlists layout
 	signoff sim signoff/core.toml coupling --corner tt
 	python3 layout/wires.py build/signoff/core.sim.coupling/spec/coupling/tt/cells.spice --write benches/core_wires.spice
+
+# the drawn stage's wiring between its blocks, for the decks of signoff/tayres.toml (row stage_wires_in_step)
+stage-wires: build/layout/tayres.gds
+	python3 layout/stage_wires.py --write benches/stage_wires.spice
 
 # the datasheet's plots, each from a fresh run of the bench that its caption names
 datasheet: netlists layout venv
@@ -73,9 +95,11 @@ datasheet: netlists layout venv
 	signoff sim signoff/tayres.toml noise --corner tt
 	$(PYTHON) doc/plots.py
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/tayres.gds doc/stage_layout.png --blocks
 
-layout-png: build/layout/core.gds
+layout-png: build/layout/core.gds build/layout/tayres.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/tayres.gds doc/stage_layout.png --blocks
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-tayres clock loads: the charge each clock driver moves on its edges, in the whole stage
+tayres clock loads: the charge that each clock output moves into the stage on its edges
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/core.spice
 .include ../spice/tayres.spice
@@ -12,22 +12,37 @@ tayres clock loads: the charge each clock driver moves on its edges, in the whol
 .include ../build/xschem/bias.spice
 .param vdd=1.8
 .include harness.spice
-xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+
+* the stage under test built from its blocks as in spice/tayres.spice, with an ammeter on each clock
+* buffer output, since the extracted buffers' devices cannot be probed
+xclock vdd_dut 0 phi1 phi1a phi2 out_p1 out_p1b out_p1a out_p1ab out_p2 out_p2b clkbuf
+vmeter_p1 out_p1 p1 0
+vmeter_p1b out_p1b p1b 0
+vmeter_p1a out_p1a p1a 0
+vmeter_p1ab out_p1ab p1ab 0
+vmeter_p2 out_p2 p2 0
+vmeter_p2b out_p2b p2b 0
+xbias vdd_dut 0 ibias_dut vbn vbcn vbcp vbp vbcm bias
+xbootp vdd_dut 0 inp botp p1 p1b bootstrap
+xbootm vdd_dut 0 inm botm p1 p1b bootstrap
+xcore vdd_dut 0 botp botm outp outm vcm p1 p1b p1a p1ab p2 p2b vbn vbcn vbcp vbp vbcm core
+xcomparator vdd_dut 0 botp botm p1a p1ab d db vbn comparator
+xrefp vdd_dut 0 botp refp refm p2 p2b d db refsw
+xrefm vdd_dut 0 botm refp refm p2 p2b db d refsw
+
+* wiring between the blocks, from the drawn stage's extraction, here and in the load copy
+.include load_wires.spice
+xwires_dut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut
++ botp botm db p1 p1b p1a p1ab p2 p2b vbn vbcn vbcp vbp vbcm stage_wires
 .include supplies.spice
 
 * a mid-range input, so that the switches sit near the middle of their swing
 einp inp_src 0 vol='0.9 + 0.25'
 einm inm_src 0 vol='0.9 - 0.25'
 
-* each driver's output current is minus the sum of its two drain currents; the crowbar current
-* through both devices cancels in the sum, and the drivers' own drain junctions are counted
+* the charge through each ammeter is what the stage takes from that output on an edge
 .tran {tper/10000} {2*tper}
-.save @m.xdut.xclock.xm7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm8.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xclock.xm9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm10.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xclock.xm17.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm18.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xclock.xm19.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm20.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xclock.xm27.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm28.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xclock.xm29.msky130_fd_pr__pfet_01v8[id] @m.xdut.xclock.xm30.msky130_fd_pr__nfet_01v8[id]
+.save i(vmeter_p1) i(vmeter_p1b) i(vmeter_p1a) i(vmeter_p1ab) i(vmeter_p2) i(vmeter_p2b)
 
 .control
 set num_threads=1
@@ -40,12 +55,12 @@ let vsupply = @vdd_dut[dc]
 let points = length(time)
 
 * charge over each edge of the second period, from 0.2 ns before the source edge to 1.8 ns after
-let q_p1a = integ(-(@m.xdut.xclock.xm17.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm18.msky130_fd_pr__nfet_01v8[id]))
-let q_p1ab = integ(-(@m.xdut.xclock.xm19.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm20.msky130_fd_pr__nfet_01v8[id]))
-let q_p1 = integ(-(@m.xdut.xclock.xm7.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm8.msky130_fd_pr__nfet_01v8[id]))
-let q_p1b = integ(-(@m.xdut.xclock.xm9.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm10.msky130_fd_pr__nfet_01v8[id]))
-let q_p2 = integ(-(@m.xdut.xclock.xm27.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm28.msky130_fd_pr__nfet_01v8[id]))
-let q_p2b = integ(-(@m.xdut.xclock.xm29.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xclock.xm30.msky130_fd_pr__nfet_01v8[id]))
+let q_p1a = integ(i(vmeter_p1a))
+let q_p1ab = integ(i(vmeter_p1ab))
+let q_p1 = integ(i(vmeter_p1))
+let q_p1b = integ(i(vmeter_p1b))
+let q_p2 = integ(i(vmeter_p2))
+let q_p2b = integ(i(vmeter_p2b))
 
 * source edges of the second period: phi1a's at 3 ns, phi1's at 5 ns, phi2's half a period later
 let starts = tper + vector(6)*0

@@ -14,10 +14,11 @@ xsensen sumn_gate sumn charge_sumn charge_sense
 xcomparator vdd_dut 0 botp botm p1a p1ab d db vbn comparator
 xrefp vdd_dut 0 botp refp refm p2 p2b d db refsw
 xrefm vdd_dut 0 botm refp refm p2 p2b db d refsw
-cwbotp botp 0 10f
-cwbotm botm 0 10f
-cwd d 0 10f
-cwdb db 0 10f
+
+* wiring between the blocks, from the drawn stage's extraction, here and in the load copy
+.include load_wires.spice
+xwires_dut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut
++ botp botm db p1 p1b p1a p1ab p2 p2b vbn vbcn vbcp vbp vbcm stage_wires
 
 vinjp outp ota_outp dc 0 ac 0
 vinjm outm ota_outm dc 0 ac 0

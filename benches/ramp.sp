@@ -5,6 +5,7 @@ tayres output swing on a full-scale ramp
 .param vdd=1.8
 .include harness.spice
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+.include wired.spice
 .include supplies.spice
 
 * ramp from -1 V to +1 V over 32 periods after three periods at -1 V

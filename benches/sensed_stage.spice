@@ -17,11 +17,6 @@ xcomparator vdd vss botp botm p1a p1ab d db vbn comparator
 xrefp vdd vss botp refp refm p2 p2b d db refsw
 xrefm vdd vss botm refp refm p2 p2b db d refsw
 
-* wire load estimates
-cwbotp botp vss 10f
-cwbotm botm vss 10f
-cwd d vss 10f
-cwdb db vss 10f
 .ends tayres
 
 .subckt sensed_core vdd vss botp botm outp outm vcm p1 p1b p1a p1ab p2 p2b vbn vbcn vbcp vbp vbcm

@@ -5,6 +5,7 @@ tayres start-up from a supply ramp
 .param vdd=1.8
 .include harness.spice
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+.include wired.spice
 
 * supply and bias rise together from 0 V in 1 us, with the clocks running
 vdd_dut vdd_dut 0 pwl(0 0 1u {vdd})

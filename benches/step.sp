@@ -13,6 +13,7 @@ tayres settling after full-scale steps
 .param vdd=1.8
 .include harness.spice
 xdut inp inm outp outm d phi1 phi1a phi2 refp refm vcm ibias_dut vdd_dut 0 tayres
+.include wired.spice
 .include supplies.spice
 
 * full-scale steps: the input alternates between the ends of the range every period

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
 the plan. Each finding below is a case worked through the plan that fails, with its fix and the bench
 or row that now covers it. Findings R1 to R13 come from the first review. S1 and S2 come from a second
 reading of the plan, in which nothing was simulated. F1 to F10 come from a review of the first cut on the
-schematic and from a fresh reading of the changed plan.
+schematic and from a fresh reading of the changed plan. L3 to L6 come from a reading of the plan for the
+whole stage drawn as one cell; the two findings of that reading on the modes of the bench current enter
+the table with the modes.
 
 .. list-table::
    :header-rows: 1
@@ -214,3 +216,33 @@ schematic and from a fresh reading of the changed plan.
      - Rows hold_pm, sample_pm, cmfb_pm and noise, labelled in the README as schematic with the
        extraction's capacitances; row wires_in_step of signoff/core.toml holds the file in step with
        the extraction, and ``tests/test_wires.py`` tests the script.
+   * - L3
+     - At a fixed 0.1 ns print step a run at a lower sample rate costs as many times more as its period
+       is longer, and the drawn leaves slow every whole-stage bench, so the additions of the drawn
+       stage would take CI well past 30 minutes.
+     - serious
+     - Every deck writes its print step as a fraction of the period (T/2000 on the whole stage, 0.1 ns
+       at 5 MS/s), and the small configurations run beside the large one.
+     - The time of the whole ``.ci/run`` and of its longest run, in the README.
+   * - L4
+     - The wire estimates between the blocks sat in spice/tayres.spice, which the stage's own
+       configuration compares with the drawn stage, and an ideal capacitor fails LVS.
+     - serious
+     - spice/tayres.spice holds devices only. ``layout/stage_wires.py`` extracts the drawn stage's top
+       cell with Magic and writes the capacitance of its own nets to benches/stage_wires.spice, which
+       the decks of signoff/tayres.toml alone include (benches/wired.spice and the opened stage).
+     - LVS of ``signoff run signoff/stage.toml``; its row stage_wires_in_step holds the file in step
+       with the drawn stage.
+   * - L5
+     - A skew limit of 5 ps on p1a between the sides rested on a wrong figure, and a fixed skew only
+       delays the differential signal.
+     - minor
+     - No skew limit. p1a and p1ab reach the two gate banks by mirrored trunks of equal length.
+     - None needed.
+   * - L6
+     - A leaf split between two vdd rails would have two vdd nets against one in its schematic.
+     - minor
+     - Every leaf sits on one rail: the core and the bias generator on the rail that leaves the vdd
+       pin to the right, the switch row and the comparator on the rail that rises up the left side.
+       The two meet only at the pin. vss is one net.
+     - LVS of each block's configuration and of ``signoff/stage.toml``.

@@ -15,10 +15,4 @@ xcomparator vdd vss botp botm p1a p1ab d db vbn comparator
 * d selects refp for the inp plate and refm for the inm plate
 xrefp vdd vss botp refp refm p2 p2b d db refsw
 xrefm vdd vss botm refp refm p2 p2b db d refsw
-
-* wire load estimates
-cwbotp botp vss 10f
-cwbotm botm vss 10f
-cwd d vss 10f
-cwdb db vss 10f
 .ends tayres
