@@ -5,6 +5,9 @@ For each summing node, the coupling on the CS side minus that on the CF side (th
 with CF); and for each clock that switches after phi1a has isolated the summing nodes (p1 falls,
 p2 rises), its coupling to sumn minus that to sump, which the hold turns into an offset of
 1.8 V times the difference over CF.
+
+The same figures on the stage extracted whole: with --inner PREFIX (xcore_ for tayres, flat), the
+core's own nets carry the prefix of its instance, and the stage's nets (botp, outp, p1, p2) none.
 """
 import os
 import re
@@ -50,12 +53,15 @@ def lines_of(path, cell):
     return body if has_cell else lines
 
 
-def couplings_of(path, cell="core"):
+def couplings_of(path, cell="core", inner=""):
+    def net(name):
+        return name[len(inner):] if inner and name.startswith(inner) else name
+
     couplings = {}
     for line in lines_of(path, cell):
         fields = line.split()
         if fields[0][0] in "cC" and len(fields) >= 4:
-            pair = frozenset(fields[1:3])
+            pair = frozenset(net(name) for name in fields[1:3])
             couplings[pair] = couplings.get(pair, 0.0) + value(fields[3]) * 1e15
     return couplings
 
@@ -89,9 +95,18 @@ def worst_clock(results):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST", "build/extracted/core.spice")
+    arguments = list(argv[1:])
+    inner = ""
+    if "--inner" in arguments:
+        at = arguments.index("--inner")
+        if at + 1 >= len(arguments):
+            print("coupling: --inner needs a prefix", file=sys.stderr)
+            return 1
+        inner = arguments[at + 1]
+        del arguments[at:at + 2]
+    path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST", "build/extracted/core.spice")
     try:
-        couplings = couplings_of(path)
+        couplings = couplings_of(path, inner=inner)
         results = balance(couplings)
         late = clocks(couplings)
     except OSError as error:

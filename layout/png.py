@@ -31,12 +31,17 @@ if blocks:
             for shape in texts:
                 shapes.erase(shape)
     marks = layout.layer(db.LayerInfo(1000, 0, "blocks"))
+    patches = layout.layer(db.LayerInfo(1001, 0, "names"))
     for instance in top.each_inst():
         box = instance.dbbox()
         top.shapes(marks).insert(db.DPath([db.DPoint(box.left, box.bottom), db.DPoint(box.right, box.bottom),
                                            db.DPoint(box.right, box.top), db.DPoint(box.left, box.top),
                                            db.DPoint(box.left, box.bottom)], 0.8))
-        top.shapes(marks).insert(db.DText(instance.cell.name, db.DTrans(box.left + 1.0, box.top - 6.0)))
+        # the name on a white patch at the outline's top left corner, so that it reads over the drawing
+        name = instance.cell.name
+        top.shapes(patches).insert(db.DBox(box.left + 0.4, box.top - 7.5, box.left + 2.5 + 3.6 * len(name),
+                                           box.top - 0.4))
+        top.shapes(marks).insert(db.DText(name, db.DTrans(box.left + 1.5, box.top - 6.5)))
     outline = top.dbbox()
     size = f"tayres {outline.width():.1f} x {outline.height():.1f} um"
     top.shapes(marks).insert(db.DText(size, db.DTrans(outline.left, outline.bottom - 12.0)))
@@ -46,8 +51,14 @@ if blocks:
     mark.fill_color = 0x000000
     mark.dither_pattern = 1
     mark.width = 2
+    patch = lay.LayerPropertiesNode()
+    patch.source = "1001/0@1"
+    patch.frame_color = 0xffffff
+    patch.fill_color = 0xffffff
+    patch.dither_pattern = 0
+    view.insert_layer(view.end_layers(), patch)
     view.insert_layer(view.end_layers(), mark)
-    view.set_config("text-font", "1")
+    view.set_config("text-font", "0")
     view.set_config("default-text-size", "6")
 
 view.max_hier()

@@ -11,10 +11,10 @@ import coupling  # noqa: E402
 cases = os.path.join(here, "cases")
 
 
-def run(name):
+def run(name, *options):
     out, err = io.StringIO(), io.StringIO()
     with redirect_stdout(out), redirect_stderr(err):
-        status = coupling.main(["coupling", os.path.join(cases, name)])
+        status = coupling.main(["coupling", *options, os.path.join(cases, name)])
     return status, out.getvalue(), err.getvalue()
 
 
@@ -54,6 +54,35 @@ class KnownNetlist(unittest.TestCase):
     def test_other_cell_is_ignored(self):
         result = coupling.balance(coupling.couplings_of(os.path.join(cases, "coupling_known.spice")))
         self.assertAlmostEqual(result["sumn"][0], 2.0, places=6)
+
+
+class FlatStage(unittest.TestCase):
+    def test_core_nets_under_their_prefix(self):
+        status, out, _ = run("coupling_stage.spice", "--inner", "xcore_")
+        self.assertEqual(status, 0)
+        found = figures(out)
+        self.assertAlmostEqual(found["sumn_imbalance_ff"], 0.2, places=4)
+        self.assertAlmostEqual(found["sump_imbalance_ff"], 0.2, places=4)
+        self.assertAlmostEqual(found["clock_imbalance_ff"], 0.3, places=4)
+
+    def test_another_block_is_not_the_core(self):
+        # the comparator's net that ends in sumn stays out of the summing node
+        status, out, _ = run("coupling_stage.spice", "--inner", "xcore_")
+        self.assertEqual(status, 0)
+        self.assertAlmostEqual(figures(out)["sumn_wiring_ff"], 14.4, places=3)
+
+    def test_without_the_prefix_fails(self):
+        status, out, err = run("coupling_stage.spice")
+        self.assertEqual(status, 1)
+        self.assertIn("sumn", err)
+        self.assertNotIn(" = ", out)
+
+    def test_prefix_missing_its_value_fails(self):
+        out, err = io.StringIO(), io.StringIO()
+        with redirect_stdout(out), redirect_stderr(err):
+            status = coupling.main(["coupling", "--inner"])
+        self.assertEqual(status, 1)
+        self.assertIn("prefix", err.getvalue())
 
 
 class BadInput(unittest.TestCase):
