@@ -42,6 +42,7 @@ vread_vbcm vdd_load read_vbcm 0
 xgate_vbcm 0 vbcm 0 0 sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 .options reltol=1e-4
+* the bias generator has no clock: the print step is 1% of the supply's 1 us rise
 .tran 10n 20u
 
 .control

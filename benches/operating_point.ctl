@@ -13,7 +13,8 @@ if $phase = 1
   set thold = "$&thold"
   set tsample = "$&tsample"
   let tstop = tsample + 1e-9
-  let tstep = tper/2000
+  * print step T/1000, as in the whole-stage transient decks
+  let tstep = tper/1000
   tran $&tstep $&tstop
   set settled_plot = $curplot
   set worst_cm = 0

@@ -42,13 +42,16 @@ cshm shm 0 1
 set num_threads=1
 save v(vid) v(outpa) v(outma) i(vshp) i(vddla) i(eina)
 
-* window of the sweep: coarse sweeps outward from zero input until the output passes 0.7 V either way,
-* wide enough for a gain of 20 dB, so that an ota far off its design still gives every figure
+* window of the sweep: sweeps outward from zero input until the output passes 0.7 V either way, wide
+* enough for a gain of 20 dB, so that an ota far off its design still gives every figure; a sweep of
+* 1 mV steps over 100 mV finds the step where it passes, and a sweep of 250 steps up to that step finds
+* the edge. Points with the output against the rail each need gmin stepping, so the sweeps keep few
+* of them (with 40 uV steps over 100 mV, ss_cold took eight minutes)
 * each sweep starts at zero input, because at the crossing ss, 1.98 V, 0 C some points beyond 1 V of
 * output fall onto a false solution with both outputs near the supply
 foreach direction 1 -1
   let reach = $direction*0.1
-  let pitch = $direction*40e-6
+  let pitch = $direction*1e-3
   dc vid 0 $&reach $&pitch
   let vod = $direction*(v(outpa) - v(outma))
   let points = length(vod)
@@ -57,6 +60,21 @@ foreach direction 1 -1
   if first ge points
     echo "the output does not reach 0.7 V within 100 mV of input: gain below 20 dB"
     let first = gain_below_20_db_voids_the_run
+  end
+  if first lt 1
+    echo "the output is beyond 0.7 V at zero input"
+    let first = output_at_the_rail_voids_the_run
+  end
+  let reach = v(vid)[first]
+  let pitch = reach/250
+  dc vid 0 $&reach $&pitch
+  let vod = $direction*(v(outpa) - v(outma))
+  let points = length(vod)
+  let index = vector(points)
+  let first = points - vecmax((vod ge 0.7)*(points - index))
+  if first ge points
+    echo "the output does not reach 0.7 V again in the finer sweep"
+    let first = missing_edge_voids_the_run
   end
   let edge = v(vid)[first]
   if $direction > 0

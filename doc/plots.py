@@ -27,8 +27,8 @@ SETTLE_LIMIT_MV = 0.98
 STEP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STEP_HOLDS = (5, 6)
 
-# the bench's 0.1 ns print step caps the time step, which sets the least row count
-STEP_LEAST_ROWS = round(PERIODS * PERIOD / 0.1e-9)
+# the bench's print step of a thousandth of the period caps the time step, which sets the least row count
+STEP_LEAST_ROWS = round(PERIODS * 1000)
 
 RAMP_SAMPLES = 32
 AGREEMENT_LIMIT_MV = 0.4
@@ -39,12 +39,13 @@ NOISE_LIMIT_MV = 0.3
 
 FOOTERS = {
     "residue": "signoff sim signoff/tayres.toml agreement --corner tt, "
-               "model and transistors (extracted core); plot by doc/plots.py",
-    "step": "signoff sim signoff/tayres.toml step --samples 0, extracted core; plot by doc/plots.py",
+               "model and transistors (every block extracted); plot by doc/plots.py",
+    "step": "signoff sim signoff/tayres.toml step --samples 0, every block extracted; plot by doc/plots.py",
     "spectrum": "signoff sim signoff/tayres.toml model --corner ss_hot, "
                 "model with parameters from block benches at ss_hot; plot by doc/plots.py",
     "noise": "signoff sim signoff/tayres.toml noise --corner tt, "
-             "schematic (.noise estimate), tt and 100 C; plot by doc/plots.py",
+             "core schematic with its extraction's capacitance, other blocks extracted "
+             "(.noise estimate), tt and 100 C; plot by doc/plots.py",
 }
 
 FILES = {
@@ -195,7 +196,7 @@ def load_step():
 
         if len(table) < STEP_LEAST_ROWS:
             raise InputError(f"{shown(path)}: {len(table)} rows, fewer than the {STEP_LEAST_ROWS} "
-                             f"that a 0.1 ns print step gives")
+                             f"that a print step of a thousandth of the period gives")
         if np.any(np.diff(time) <= 0):
             raise InputError(f"{shown(path)}: the time column does not increase")
         if abs(time[0]) > 1e-12 or abs(time[-1] - PERIODS * PERIOD) > 0.1e-9:

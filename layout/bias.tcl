@@ -6,7 +6,7 @@ set sizes {
     mp4t      {w 1    l 1}
     msu2      {w 0.42 l 20}
     mn1       {w 4    l 1}
-    mn2       {w 1.5  l 1}
+    mn2       {w 1.6  l 1}
     mn4       {w 2    l 1}
     msu1      {w 1    l 1}
     msu3      {w 1    l 1}

@@ -26,7 +26,8 @@ def describe(values):
     if math.isfinite(values.tau):
         report("aperture_ns", values.aperture * 1e9)
     for name, number, scale in (("tau_ns", values.tau, 1e9), ("slew_v_per_ns", values.slew, 1e-9),
-                                ("clock_delay_ns", values.clock_delay, 1e9), ("offset_mv", values.offset, 1e3),
+                                ("clock_delay_ns", values.clock_delay, 1e9), ("lead_ns", values.lead, 1e9),
+                                ("offset_mv", values.offset, 1e3),
                                 ("noise_sampling_mv", values.noise_sampling, 1e3),
                                 ("noise_hold_mv", values.noise_hold, 1e3)):
         if math.isfinite(number):
@@ -84,7 +85,7 @@ def agreement(corner):
     # the ramp on the transistors is the longest run, so it goes beside the block benches
     with ThreadPoolExecutor(max_workers=1) as pool:
         ramp_run = pool.submit(decks.run, "ramp", corner)
-        values = parameters.measure(corner, benches=("ota", "loop", "step", "clkbuf"))
+        values = parameters.measure(corner, benches=("ota", "loop", "step", "clkbuf", "aperture"))
         _, log = ramp_run.result()
     samples = [SAMPLE.match(line.strip()) for line in log.splitlines() if line.startswith("sample ")]
     if not samples or not all(samples):

@@ -45,13 +45,15 @@ class Parameters:
     tau: float = math.nan
     slew: float = math.nan
     clock_delay: float = math.nan
+    lead: float = math.nan
     offset: float = math.nan
     noise_sampling: float = math.nan
     noise_hold: float = math.nan
 
     @property
     def aperture(self):
-        # lag of the charge on CS behind the bottom plate, through the OTA's unity-feedback output
+        # lag of the charge on CS behind the bottom plate through the OTA's unity-feedback output, printed
+        # as an estimate only: the model samples at the lead that the aperture bench measures
         return self.capacitors.summing_node / self.gm
 
 
@@ -178,7 +180,15 @@ def ota(corner):
     return np.array(swing)[order], np.array(inputs)[order], gm, input_capacitance
 
 
-def measure(corner, benches=("ota", "loop", "step", "clkbuf", "offset", "noise")):
+def sampling_lead(figures):
+    # how far ahead of the bench's phi1a fall the stage samples its input
+    value = figure(figures, "aperture", "lead_ns")
+    if not math.isfinite(value):
+        raise ParameterError(f"the aperture bench gives a lead of {value} ns")
+    return value * 1e-9
+
+
+def measure(corner, benches=("ota", "loop", "step", "clkbuf", "aperture", "offset", "noise")):
     # every parameter of the model from the block benches at this corner
     swing, ota_input, gm, input_capacitance = ota(corner)
     caps = capacitors(corner.netlist.read_text(), unit_capacitances(corner), input_capacitance)
@@ -194,6 +204,9 @@ def measure(corner, benches=("ota", "loop", "step", "clkbuf", "offset", "noise")
     if "clkbuf" in benches:
         figures, _ = decks.run("clkbuf", corner)
         parameters.clock_delay = figure(figures, "clkbuf", "delay_p1a_ns") * 1e-9
+    if "aperture" in benches:
+        figures, _ = decks.run("aperture", corner)
+        parameters.lead = sampling_lead(figures)
     if "offset" in benches:
         figures, _ = decks.run("offset", corner)
         parameters.offset = figure(figures, "offset", "offset_mv") * 1e-3

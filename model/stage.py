@@ -50,9 +50,12 @@ class Stage:
 
 
 def instants(harness, parameters, count):
-    # the comparator decides as phi1a falls at the gates; the charge on CS lags it by the aperture
-    decision = np.arange(count) * harness.period + harness.phi1a_falls + parameters.clock_delay
-    return decision, decision - parameters.aperture
+    # the comparator decides as phi1a falls at the gates, while the stage holds its input as it was a lead
+    # ahead of the bench's phi1a edge
+    if not (math.isfinite(parameters.clock_delay) and math.isfinite(parameters.lead)):
+        raise ModelError(f"no sampling instant: clock delay {parameters.clock_delay} s, lead {parameters.lead} s")
+    edges = np.arange(count) * harness.period + harness.phi1a_falls
+    return edges + parameters.clock_delay, edges - parameters.lead
 
 
 def convert(stage, signal, count, bits=None, rng=None):

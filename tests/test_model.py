@@ -25,14 +25,13 @@ class FakeHarness:
     reference = 0.5
 
 
-def linear_parameters(gain_db=80.0, beta=0.5, tau=4e-9, slew=1e9, aperture=2e-9, offset=0.0):
+def linear_parameters(gain_db=80.0, beta=0.5, tau=4e-9, slew=1e9, lead=2e-9, clock_delay=0.0, offset=0.0):
     """An OTA of constant gain, CS = CF and a parasitic that sets beta."""
     gain = 10 ** (gain_db / 20)
     swing = np.linspace(-0.6, 0.6, 13)
     caps = parameters.Capacitors(1.5e-12, 1.5e-12, 1.5e-12 / beta - 3e-12)
-    gm = caps.summing_node / aperture
-    return parameters.Parameters(caps, swing, swing / gain, gm=gm, tau=tau, slew=slew, clock_delay=0.0,
-                                 offset=offset, noise_sampling=0.0, noise_hold=0.0)
+    return parameters.Parameters(caps, swing, swing / gain, gm=1e-3, tau=tau, slew=slew, clock_delay=clock_delay,
+                                 lead=lead, offset=offset, noise_sampling=0.0, noise_hold=0.0)
 
 
 class Capacitors(unittest.TestCase):
@@ -78,6 +77,24 @@ class Worst(unittest.TestCase):
             parameters.figure({"input_ff": 370.0}, "ota", "gm_ms")
 
 
+class Lead(unittest.TestCase):
+    def test_read_in_seconds(self):
+        self.assertAlmostEqual(parameters.sampling_lead({"lead_ns": 1.806}), 1.806e-9, delta=1e-15)
+        self.assertAlmostEqual(parameters.sampling_lead({"lead_ns": -0.25}), -0.25e-9, delta=1e-15)
+
+    def test_missing_or_garbled_lead_fails(self):
+        with self.assertRaisesRegex(parameters.ParameterError, "printed no lead_ns"):
+            parameters.sampling_lead({"offset_mv": 0.05})
+        for garbled in (math.nan, math.inf):
+            with self.assertRaisesRegex(parameters.ParameterError, "lead of"):
+                parameters.sampling_lead({"lead_ns": garbled})
+
+    def test_aperture_estimate(self):
+        # (CS + CF + Cp)/gm, reported beside the lead
+        values = linear_parameters(beta=0.5)
+        self.assertAlmostEqual(values.aperture, 3e-12 / 1e-3, delta=1e-18)
+
+
 class Static(unittest.TestCase):
     def test_finite_gain(self):
         # vout = G (vin - vplate) / (1 + 1/(A beta)) for an OTA of constant gain A
@@ -117,17 +134,27 @@ class Settling(unittest.TestCase):
         np.testing.assert_allclose(model.settle(final, 3e-9), [0.15, -0.15], rtol=1e-9)
 
 
-class Aperture(unittest.TestCase):
-    def test_known_delay_on_a_ramp(self):
-        # on a ramp of 0.3125 mV/ns, the 2 ns lag of the charge on CS moves each residue by -0.625 mV
-        values = linear_parameters(gain_db=160.0, aperture=2e-9)
-        model = stage.Stage(values, FakeHarness())
+class Instants(unittest.TestCase):
+    def test_lead_on_a_ramp(self):
+        # on a ramp of 0.3125 mV/ns, a lead of 1.8 ns moves each residue by -0.5625 mV from the value at the edge
+        model = stage.Stage(linear_parameters(gain_db=160.0, lead=1.8e-9, clock_delay=0.45e-9), FakeHarness())
         slope = 0.3125e6
         residue, bits = stage.convert(model, lambda time: -1 + slope * time, 20)
-        decision = np.arange(20) * FakeHarness.period + FakeHarness.phi1a_falls
-        ideal = -1 + slope * decision - (2 * bits - 1) * 0.5
-        np.testing.assert_allclose(residue - ideal, -0.625e-3, atol=1e-7)
-        self.assertAlmostEqual(values.aperture, 2e-9, delta=1e-15)
+        edges = np.arange(20) * FakeHarness.period + FakeHarness.phi1a_falls
+        ideal = -1 + slope * edges - (2 * bits - 1) * 0.5
+        np.testing.assert_allclose(residue - ideal, -0.5625e-3, atol=1e-7)
+
+    def test_decision_and_sampling(self):
+        # the comparator decides a buffer delay after the bench edge, the stage samples a lead before it
+        values = linear_parameters(lead=1.8e-9, clock_delay=0.45e-9)
+        decision, sampling = stage.instants(FakeHarness(), values, 3)
+        np.testing.assert_allclose(decision, [95.45e-9, 295.45e-9, 495.45e-9], atol=1e-15)
+        np.testing.assert_allclose(sampling, [93.2e-9, 293.2e-9, 493.2e-9], atol=1e-15)
+
+    def test_missing_lead_fails(self):
+        model = stage.Stage(linear_parameters(lead=math.nan), FakeHarness())
+        with self.assertRaisesRegex(stage.ModelError, "no sampling instant"):
+            stage.convert(model, lambda time: np.sin(time * 1e7), 4)
 
     def test_offset_moves_the_decision(self):
         model = stage.Stage(linear_parameters(offset=0.02), FakeHarness())

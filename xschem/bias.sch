@@ -58,12 +58,14 @@ C {lab_pin.sym} 1020 -330 0 1 {name=l28 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 980 -360 0 0 {name=l29 sig_type=std_logic lab=vbcp}
 C {lab_pin.sym} 1020 -390 0 1 {name=l30 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 1020 -360 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN2 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN2 L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -230 0 1 {name=l32 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 980 -200 0 0 {name=l33 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1020 -170 0 1 {name=l34 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 -200 0 1 {name=l35 sig_type=std_logic lab=vss}
-T {denser than the unit so that vbcm covers the tail's loss at low drain voltage} 1060 -210 0 0 0.2 0.2 {}
+T {denser than the unit so that vbcm covers the tail's loss at low drain voltage;
+1.6 um, not 1.5: vbcm 6.6 mV lower at tt and 100 C brings the drawn stage's
+output common mode from 7.4 mV to about 2 mV below vcm (0.8 mV a mV of vbcm)} 1060 -210 0 0 0.2 0.2 {}
 T {vbcn: cascode replica on a triode device, 20 ua} 1460 -560 0 0 0.3 0.3 {}
 T {mirror output, the size of mp0: 10 ua} 560 -490 0 0 0.2 0.2 {}
 T {cascode at mp0c's density} 560 -370 0 0 0.2 0.2 {}

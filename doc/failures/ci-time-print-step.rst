@@ -1,0 +1,38 @@
+Whole run past 30 minutes with every leaf extracted
+===================================================
+
+With every leaf drawn and extracted (the core, both bootstrapped switches, both reference switches,
+the comparator, the clock buffers and the bias generator, in the stage and in its load copy), the
+whole-stage transients slowed by about half. ``signoff run signoff/tayres.toml -j 4`` at a print step
+of T/2000 (0.1 ns at 5 MS/s), beside the small configurations, took 370 to 413 s for each ``residue``
+run, 152 to 230 s for each of the 24 ``step`` runs and about 730 s for each ``ramp`` run: about
+10,000 s of simulation in those benches alone, before the model's and the faults' runs. On the six
+cores that ``make test`` gives the whole stage's configuration, that is more than the 30 minutes that
+.ci/run may take.
+
+The print step caps ngspice's time step, and at T/2000 the cap, not the error control, set most
+steps. The ``step`` run of signoff/tayres.toml at ss_hot (every leaf extracted), run again by ngspice
+in a copy of its folder with only the print step changed:
+
+============ ========== ============= ========
+Print step   error_mv   error_60ns_mv time (s)
+============ ========== ============= ========
+T/2000       0.421403   0.694324      139
+T/1000       0.421227   0.694144      90
+============ ========== ============= ========
+
+The error moves by 0.0002 mV, against the 0.02 mV that a coarser step may move it. Fix: every
+whole-stage transient (benches/staircase.spice for ``residue``, ``step``, ``ramp``, ``startup``,
+``aperture``, and the settling transient of ``loop`` and ``noise`` in benches/operating_point.ctl)
+prints at T/1000, 0.2 ns at 5 MS/s and 0.1 ns at 10 MS/s. The block benches keep their finer steps
+(T/4000 to T/20000), where edges are timed to tens of picoseconds. The small configurations run beside
+the large one in ``make test``.
+
+The same run showed the ``ota`` bench at ss_cold taking 489 s against 33 s at ss_hot, and the bench
+runs at ss_cold four times in a whole run (its own row, ``model``, ``model_static`` and the bias
+fault's ``model_static``). Its window search swept the input from zero to 100 mV either way in 40 uV
+steps, and beyond the window each point, with the outputs against the rails, needed ngspice's gmin
+stepping (6,004 times in the run). The search now sweeps in 1 mV steps, then 250 steps up to the
+first point past 0.7 V: ``signoff sim signoff/tayres.toml ota --corner ss_cold`` runs both of its
+conditions in 131 s, with static_error_mv 0.13965 (0.139646 before) and the input against swing that
+the model reads within 0.05 uV.
