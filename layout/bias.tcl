@@ -19,52 +19,6 @@ set sizes {
 source [file join [file dirname [info script]] draw.tcl]
 begin bias
 
-# a row of islands like mos_row, with extra generator options, e.g. one-sided gate contacts
-proc row {kind width length x y islands options {gap 0.8}} {
-    set pitch [finger_pitch $length]
-    set total [expr {-$gap}]
-    foreach island $islands {
-        set total [expr {$total + [lindex $island 0] * $pitch + $gap}]
-    }
-    set pad [expr {$width / 2.0 + ([string match *pfet* $kind] ? 0.32 : 0.275)}]
-    set row [dict create x $x y $y width $width length $length pitch $pitch \
-        top [expr {$y + $pad}] bottom [expr {$y - $pad}] strips {} gates {} \
-        left [expr {$x - $total / 2.0}] right [expr {$x + $total / 2.0}]]
-    set start [expr {$x - $total / 2.0}]
-    set suffix [string map {" " ""} $options]
-    foreach island $islands {
-        lassign $island fingers strips gates
-        set name [string map {. p} "${kind}_${width}_${length}_${fingers}_$suffix"]
-        device $name sky130_fd_pr__$kind [concat [list w $width l $length nf $fingers guard 0] $options]
-        place $name [expr {$start + $fingers * $pitch / 2.0}] [expr {$y - [channel_centre $name $kind]}]
-        for {set k 0} {$k <= $fingers} {incr k} {
-            dict lappend row strips [list [expr {$start + $k * $pitch}] [lindex $strips $k]]
-        }
-        for {set k 0} {$k < $fingers} {incr k} {
-            dict lappend row gates [list [expr {$start + ($k + 0.5) * $pitch}] [lindex $gates $k]]
-        }
-        set start [expr {$start + $fingers * $pitch + $gap}]
-    }
-    return $row
-}
-
-# with a gate contact on one side only the generator centres the whole device, not its channel,
-# so the channel's offset is measured and taken out
-set centres [dict create]
-proc channel_centre {name kind} {
-    if {![dict exists $::centres $name]} {
-        load $name -silent
-        box values -100000 -100000 100000 100000
-        select clear
-        select area [string range $kind 0 3]
-        lassign [select bbox] x1 y1 x2 y2
-        select clear
-        load parts -silent
-        dict set ::centres $name [expr {($y1 + $y2) / 400.0}]
-    }
-    return [dict get $::centres $name]
-}
-
 # width of a row of islands between its outer strips
 proc span {length islands {gap 0.8}} {
     set total [expr {-$gap}]
@@ -136,7 +90,7 @@ lappend islands {1 {vdd vdd} {dummy}}
 set mirror_l [size mirror l]
 set mirror_w [size mirror finger]
 set ym [expr {$rail - 1.6 - $mirror_w / 2.0}]
-set mirror [row pfet_01v8 $mirror_w $mirror_l 0 $ym $islands {botc 0}]
+set mirror [mos_row pfet_01v8 $mirror_w $mirror_l 0 $ym $islands 0.8 {botc 0}]
 tie $mirror 0 [lindex [dict get $mirror strips] 0 0] top
 tie $mirror end [lindex [dict get $mirror strips] end 0] top
 set vbp_bar [gate_bar $mirror vbp top 0]
@@ -193,18 +147,18 @@ for {set step -200} {$step <= 200} {incr step} {
     }
     if {$worst > $clearance} {set clearance $worst; set shift $trial}
 }
-set cascode [row pfet_01v8 $cascode_w $cascode_l $shift $yc $islands {topc 0}]
+set cascode [mos_row pfet_01v8 $cascode_w $cascode_l $shift $yc $islands 0.8 {topc 0}]
 set bottom_c [expr {$yc - $cascode_w / 2.0}]
 tie $cascode 0 [lindex [dict get $cascode strips] 0 0] bottom
 tie $cascode end [lindex [dict get $cascode strips] end 0] bottom
 
 set x4 [expr {[dict get $cascode right] + 0.8 + [finger_pitch [size mp4 l]] / 2.0}]
-set mp4 [row pfet_01v8 [size mp4 w] [size mp4 l] $x4 [expr {$bottom_c + [size mp4 w] / 2.0}] \
-    {{1 {p4 vbcp} {vbcp}}} {topc 0}]
+set mp4 [mos_row pfet_01v8 [size mp4 w] [size mp4 l] $x4 [expr {$bottom_c + [size mp4 w] / 2.0}] \
+    {{1 {p4 vbcp} {vbcp}}} 0.8 {topc 0}]
 tie $mp4 0 [lindex [dict get $mp4 strips] 1 0] bottom
 set x4t [expr {[dict get $mp4 right] + 0.8 + [finger_pitch [size mp4t l]] / 2.0}]
-set mp4t [row pfet_01v8 [size mp4t w] [size mp4t l] $x4t [expr {$bottom_c + [size mp4t w] / 2.0}] \
-    {{1 {p4 vdd} {vbcp}}} {topc 0}]
+set mp4t [mos_row pfet_01v8 [size mp4t w] [size mp4t l] $x4t [expr {$bottom_c + [size mp4t w] / 2.0}] \
+    {{1 {p4 vdd} {vbcp}}} 0.8 {topc 0}]
 
 # channel between mirror and cascodes: mirror drains come down, cascode sources go up
 set channel [dict create pd 0 p1 1 p2 2 p3 3 p4 4 vdd 5]
@@ -254,7 +208,7 @@ reach vbcp $bar_c
 set msu2_l [size msu2 l]
 set msu2_w [size msu2 w]
 set ys [expr {$bar_c - 1.2}]
-set msu2 [row pfet_01v8 $msu2_w $msu2_l -10.0 $ys {{1 {su vdd} {vss}}} {botc 0}]
+set msu2 [mos_row pfet_01v8 $msu2_w $msu2_l -10.0 $ys {{1 {su vdd} {vss}}} 0.8 {botc 0}]
 set ntap [expr {$ys - $msu2_w / 2.0 - 1.1}]
 set x [lindex [strips_of $msu2 vdd] 0]
 stub $msu2 $x $ntap
@@ -288,7 +242,7 @@ lappend strips n3
 set gates [concat dummy [lrepeat $units vbcn] dummy]
 set count [llength $gates]
 set x3 -8.0
-set mn3 [row nfet_01v8 $mn3_w $mn3_l $x3 [expr {$yn - $mn3_w / 2.0}] [list [list $count $strips $gates]] {botc 0}]
+set mn3 [mos_row nfet_01v8 $mn3_w $mn3_l $x3 [expr {$yn - $mn3_w / 2.0}] [list [list $count $strips $gates]] 0.8 {botc 0}]
 tie $mn3 0 [lindex [dict get $mn3 strips] 0 0] top
 tie $mn3 end [lindex [dict get $mn3 strips] end 0] top
 set k 0
@@ -297,8 +251,8 @@ foreach strip [dict get $mn3 strips] {
     incr k
 }
 set x3t [expr {[dict get $mn3 right] + 0.8 + [finger_pitch [size mn3t l]] / 2.0}]
-set mn3t [row nfet_01v8 [size mn3t w] [size mn3t l] $x3t [expr {$yn - [size mn3t w] / 2.0}] \
-    {{1 {n3 vss} {vbcn}}} {botc 0}]
+set mn3t [mos_row nfet_01v8 [size mn3t w] [size mn3t l] $x3t [expr {$yn - [size mn3t w] / 2.0}] \
+    {{1 {n3 vss} {vbcn}}} 0.8 {botc 0}]
 line [expr {$yn - 2.0}] [concat [strips_of $mn3 n3] [strips_of $mn3t n3]]
 set bar_n [expr {$yn + 0.275 + 0.6}]
 set first [lindex [gates_of $mn3 vbcn] 0]
@@ -323,8 +277,8 @@ foreach entry $devices {
     lassign $entry name strips gate
     set w [size $name w]
     set pitch [finger_pitch [size $name l]]
-    set part [row nfet_01v8 $w [size $name l] [expr {$cursor + $pitch / 2.0}] [expr {$yn - $w / 2.0}] \
-        [list [list 1 $strips [list $gate]]] {botc 0}]
+    set part [mos_row nfet_01v8 $w [size $name l] [expr {$cursor + $pitch / 2.0}] [expr {$yn - $w / 2.0}] \
+        [list [list 1 $strips [list $gate]]] 0.8 {botc 0}]
     lappend parts [list $name $part]
     set cursor [expr {$cursor + $pitch + 0.8}]
 }

@@ -18,56 +18,6 @@ set sizes {
 source [file join [file dirname [info script]] draw.tcl]
 begin bootstrap
 
-# single-finger device centred at x y: strips, gate pads and the kind
-proc single {kind key x y} {
-    set width [size $key w]
-    set length [size $key l]
-    set name [string map {. p} "${kind}_${width}_${length}_1"]
-    device $name sky130_fd_pr__$kind [list w $width l $length nf 1 guard 0]
-    place $name $x $y
-    set strip [expr {$length / 2.0 + 0.145}]
-    set pad [expr {$width / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
-    return [dict create x $x y $y width $width kind $kind \
-        left [expr {$x - $strip}] right [expr {$x + $strip}] \
-        top [expr {$y + $pad}] bottom [expr {$y - $pad}]]
-}
-
-# m1 from a strip outwards to a via at x
-proc out {device side x} {
-    set y [dict get $device y]
-    hwire m1 [dict get $device $side] $x $y 0.23
-    via 1 $x $y
-}
-
-# m1 between the facing strips of two neighbours
-proc tie {left right} {
-    hwire m1 [dict get $left right] [dict get $right left] [dict get $left y] 0.23
-}
-
-# gate contact on one side taken up to a via; returns the via height
-proc gate_via {device side} {
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set x [dict get $device x]
-    set pad [dict get $device $side]
-    set y [expr {$pad + $sign * 0.35}]
-    rect m1 [expr {$x - 0.145}] $pad [expr {$x + 0.145}] $y
-    via 1 $x $y
-    return $y
-}
-
-# the unused gate contact is grown to the minimum metal1 area
-proc grow_pad {device side} {
-    set x [dict get $device x]
-    set edge [expr {[dict get $device y] + ($side eq "top" ? 1 : -1) * [dict get $device width] / 2.0}]
-    set near [expr {[string match pfet* [dict get $device kind]] ? 0.205 : 0.16}]
-    set far [expr {$near + 0.35}]
-    if {$side eq "top"} {
-        rect m1 [expr {$x - 0.145}] [expr {$edge + $near}] [expr {$x + 0.145}] [expr {$edge + $far}]
-    } else {
-        rect m1 [expr {$x - 0.145}] [expr {$edge - $far}] [expr {$x + 0.145}] [expr {$edge - $near}]
-    }
-}
-
 # MIM with its capacitor centred at x y; the generator centres the unit 0.73 um to the right
 proc mim {key x y} {
     set width [size $key w]
@@ -81,15 +31,6 @@ set tracks {gate bot ctl clkb clk vdd lower top}
 set track_base 10.0
 set track_pitch 0.6
 set users [dict create]
-proc track {net} {
-    return [expr {$::track_base + $::track_pitch * [lsearch $::tracks $net]}]
-}
-proc drop {net x y} {
-    set level [track $net]
-    vwire m2 $x [expr {min($y, $level) - 0.15}] [expr {max($y, $level) + 0.15}] 0.3
-    via 1 $x $level
-    dict lappend ::users $net $x
-}
 
 set row_n 6.6
 set row_p 18.5
@@ -133,10 +74,10 @@ set m9 [single nfet_01v8 discharge 20.0 $row_n]
 set m10 [single nfet_01v8 discharge 22.4 $row_n]
 set m11 [single nfet_01v8 discharge 24.8 $row_n]
 foreach device [list $m2 $m5 $m7 $m9 $m10 $m11] {grow_pad $device bottom}
-tie $m2 $m5
-tie $m5 $m7
-tie $m9 $m10
-tie $m10 $m11
+strip_tie $m2 $m5
+strip_tie $m5 $m7
+strip_tie $m9 $m10
+strip_tie $m10 $m11
 foreach {device net} [list $m2 clkb $m5 gate $m7 clk $m9 top $m10 vdd $m11 clkb] {
     drop $net [dict get $device x] [gate_via $device top]
 }
@@ -144,17 +85,17 @@ via 1 13.2 $row_n
 drop bot 13.2 $row_n
 via 1 15.6 $row_n
 drop ctl 15.6 $row_n
-out $m7 right 18.0
+strip_via $m7 right 18.0
 drop bot 18.0 $row_n
-out $m9 left 19.0
+strip_via $m9 left 19.0
 drop gate 19.0 $row_n
 via 1 23.6 $row_n
 drop lower 23.6 $row_n
-out $m2 left 11.0
+strip_via $m2 left 11.0
 vwire m2 11.0 $tap_n $row_n 0.3
 via 1 11.0 $tap_n
 set vss_x 25.8
-out $m11 right $vss_x
+strip_via $m11 right $vss_x
 vwire m2 $vss_x 0 $row_n 0.3
 via 1 $vss_x $tap_n
 
@@ -164,18 +105,18 @@ set m4 [single pfet_01v8 gate_p 8.4 $row_p]
 set m12 [single pfet_01v8 lower_p 13.0 $row_p]
 set m6 [single pfet_01v8 control_p 15.4 $row_p]
 foreach device [list $m3 $m4 $m12 $m6] {grow_pad $device top}
-tie $m3 $m4
-tie $m12 $m6
+strip_tie $m3 $m4
+strip_tie $m12 $m6
 foreach {device net} [list $m3 gate $m4 ctl $m12 clkb $m6 clk] {
     drop $net [dict get $device x] [gate_via $device bottom]
 }
-out $m3 left 5.0
+strip_via $m3 left 5.0
 drop vdd 5.0 $row_p
-out $m4 right 9.4
+strip_via $m4 right 9.4
 drop gate 9.4 $row_p
-out $m12 left 12.0
+strip_via $m12 left 12.0
 drop lower 12.0 $row_p
-out $m6 right 16.3
+strip_via $m6 right 16.3
 drop ctl 16.3 $row_p
 set top_x 7.2
 via 1 $top_x $row_p

@@ -28,6 +28,23 @@ def value(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def take_option(args, flag):
+    """Removes FLAG and its value from args and returns the value, or None where args has no FLAG."""
+    if flag not in args:
+        return None
+    at = args.index(flag)
+    if at + 1 >= len(args):
+        raise ValueError(f"{flag} needs a value")
+    value = args[at + 1]
+    del args[at:at + 2]
+    return value
+
+
+def stale(committed, extracted):
+    """Largest difference of one capacitance between two readings, either way, in their unit."""
+    return max(abs(committed.get(k, 0.0) - extracted.get(k, 0.0)) for k in set(committed) | set(extracted))
+
+
 def lines_of(path, cell):
     lines = []
     with open(path) as netlist:
@@ -96,14 +113,11 @@ def worst_clock(results):
 
 def main(argv):
     arguments = list(argv[1:])
-    inner = ""
-    if "--inner" in arguments:
-        at = arguments.index("--inner")
-        if at + 1 >= len(arguments):
-            print("coupling: --inner needs a prefix", file=sys.stderr)
-            return 1
-        inner = arguments[at + 1]
-        del arguments[at:at + 2]
+    try:
+        inner = take_option(arguments, "--inner") or ""
+    except ValueError as error:
+        print(f"coupling: {error} (a prefix)", file=sys.stderr)
+        return 1
     path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST", "build/extracted/core.spice")
     try:
         couplings = couplings_of(path, inner=inner)

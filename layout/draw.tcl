@@ -110,7 +110,26 @@ proc finger_pitch {length} {
     return [expr {$length + 0.29}]
 }
 
-proc mos_row {kind width length x y islands {gap 0.8}} {
+# with a gate contact on one side only the generator centres the whole device, not its channel,
+# so the channel's offset is measured and taken out
+set centres [dict create]
+proc channel_centre {name kind} {
+    if {![dict exists $::centres $name]} {
+        load $name -silent
+        box values -100000 -100000 100000 100000
+        select clear
+        select area [string range $kind 0 3]
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        load parts -silent
+        dict set ::centres $name [expr {($y1 + $y2) / 400.0}]
+    }
+    return [dict get $::centres $name]
+}
+
+# options are extra generator options (for example botc 0 for gate contacts on one side only); a row
+# with options takes them into its cells' names and is placed by its channel's centre
+proc mos_row {kind width length x y islands {gap 0.8} {options {}}} {
     set pitch [finger_pitch $length]
     set total [expr {-$gap}]
     foreach island $islands {
@@ -121,11 +140,13 @@ proc mos_row {kind width length x y islands {gap 0.8}} {
         top [expr {$y + $pad}] bottom [expr {$y - $pad}] strips {} gates {} \
         left [expr {$x - $total / 2.0}] right [expr {$x + $total / 2.0}]]
     set start [expr {$x - $total / 2.0}]
+    set suffix [expr {[llength $options] ? "_[string map {" " ""} $options]" : ""}]
     foreach island $islands {
         lassign $island fingers strips gates
-        set name [string map {. p} "${kind}_${width}_${length}_$fingers"]
-        device $name sky130_fd_pr__$kind [list w $width l $length nf $fingers guard 0]
-        place $name [expr {$start + $fingers * $pitch / 2.0}] $y
+        set name [string map {. p} "${kind}_${width}_${length}_$fingers$suffix"]
+        device $name sky130_fd_pr__$kind [concat [list w $width l $length nf $fingers guard 0] $options]
+        set centre [expr {[llength $options] ? [channel_centre $name $kind] : 0}]
+        place $name [expr {$start + $fingers * $pitch / 2.0}] [expr {$y - $centre}]
         for {set k 0} {$k <= $fingers} {incr k} {
             dict lappend row strips [list [expr {$start + $k * $pitch}] [lindex $strips $k]]
         }
@@ -214,6 +235,72 @@ proc tap_strip {kind x1 x2 y} {
     hwire mcon [expr {$x1 - 0.085}] [expr {$x2 + 0.085}] $y 0.17
 }
 
+
+# channel tracks on metal1 between rows of small devices: the script sets tracks (the nets in order),
+# track_base and track_pitch; drop takes a device's terminal down on metal2 to its net's track and
+# records the x in users, from which the script draws each track's length
+proc track {net} {
+    return [expr {$::track_base + $::track_pitch * [lsearch $::tracks $net]}]
+}
+
+proc drop {net x y} {
+    set level [track $net]
+    vwire m2 $x [expr {min($y, $level) - 0.15}] [expr {max($y, $level) + 0.15}] 0.3
+    via 1 $x $level
+    dict lappend ::users $net $x
+}
+
+# single devices of the kit, for blocks of a few small devices (bootstrap, refsw)
+
+# single-finger device centred at x y: strips, gate pads and the kind
+proc single {kind key x y} {
+    set width [size $key w]
+    set length [size $key l]
+    set name [string map {. p} "${kind}_${width}_${length}_1"]
+    device $name sky130_fd_pr__$kind [list w $width l $length nf 1 guard 0]
+    place $name $x $y
+    set strip [expr {$length / 2.0 + 0.145}]
+    set pad [expr {$width / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
+    return [dict create x $x y $y width $width kind $kind \
+        left [expr {$x - $strip}] right [expr {$x + $strip}] \
+        top [expr {$y + $pad}] bottom [expr {$y - $pad}]]
+}
+
+# m1 from a strip outwards to a via at x
+proc strip_via {device side x} {
+    set y [dict get $device y]
+    hwire m1 [dict get $device $side] $x $y 0.23
+    via 1 $x $y
+}
+
+# m1 between the facing strips of two neighbours
+proc strip_tie {left right} {
+    hwire m1 [dict get $left right] [dict get $right left] [dict get $left y] 0.23
+}
+
+# gate contact on one side taken out to a via; returns the via height
+proc gate_via {device side} {
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    set x [dict get $device x]
+    set pad [dict get $device $side]
+    set y [expr {$pad + $sign * 0.35}]
+    rect m1 [expr {$x - 0.145}] $pad [expr {$x + 0.145}] $y
+    via 1 $x $y
+    return $y
+}
+
+# the unused gate contact is grown to the minimum metal1 area
+proc grow_pad {device side} {
+    set x [dict get $device x]
+    set edge [expr {[dict get $device y] + ($side eq "top" ? 1 : -1) * [dict get $device width] / 2.0}]
+    set near [expr {[string match pfet* [dict get $device kind]] ? 0.205 : 0.16}]
+    set far [expr {$near + 0.35}]
+    if {$side eq "top"} {
+        rect m1 [expr {$x - 0.145}] [expr {$edge + $near}] [expr {$x + 0.145}] [expr {$edge + $far}]
+    } else {
+        rect m1 [expr {$x - 0.145}] [expr {$edge - $far}] [expr {$x + 0.145}] [expr {$edge - $near}]
+    }
+}
 
 # flatten into NAME, label the ports in the order given, write NAME.mag and NAME.gds
 proc finish {name} {

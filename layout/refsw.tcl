@@ -11,70 +11,11 @@ set sizes {
 source [file join [file dirname [info script]] draw.tcl]
 begin refsw
 
-# single-finger device centred at x y: strips, gate pads and the kind
-proc single {kind key x y} {
-    set width [size $key w]
-    set length [size $key l]
-    set name [string map {. p} "${kind}_${width}_${length}_1"]
-    device $name sky130_fd_pr__$kind [list w $width l $length nf 1 guard 0]
-    place $name $x $y
-    set strip [expr {$length / 2.0 + 0.145}]
-    set pad [expr {$width / 2.0 + ([string match pfet* $kind] ? 0.32 : 0.275)}]
-    return [dict create x $x y $y width $width kind $kind \
-        left [expr {$x - $strip}] right [expr {$x + $strip}] \
-        top [expr {$y + $pad}] bottom [expr {$y - $pad}]]
-}
-
-# m1 from a strip outwards to a via at x
-proc out {device side x} {
-    set y [dict get $device y]
-    hwire m1 [dict get $device $side] $x $y 0.23
-    via 1 $x $y
-}
-
-# m1 between the facing strips of two neighbours
-proc tie {left right} {
-    hwire m1 [dict get $left right] [dict get $right left] [dict get $left y] 0.23
-}
-
-# gate contact on one side taken out to a via; returns the via height
-proc gate_via {device side} {
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set x [dict get $device x]
-    set pad [dict get $device $side]
-    set y [expr {$pad + $sign * 0.35}]
-    rect m1 [expr {$x - 0.145}] $pad [expr {$x + 0.145}] $y
-    via 1 $x $y
-    return $y
-}
-
-# the unused gate contact is grown to the minimum metal1 area
-proc grow_pad {device side} {
-    set x [dict get $device x]
-    set edge [expr {[dict get $device y] + ($side eq "top" ? 1 : -1) * [dict get $device width] / 2.0}]
-    set near [expr {[string match pfet* [dict get $device kind]] ? 0.205 : 0.16}]
-    set far [expr {$near + 0.35}]
-    if {$side eq "top"} {
-        rect m1 [expr {$x - 0.145}] [expr {$edge + $near}] [expr {$x + 0.145}] [expr {$edge + $far}]
-    } else {
-        rect m1 [expr {$x - 0.145}] [expr {$edge - $far}] [expr {$x + 0.145}] [expr {$edge - $near}]
-    }
-}
-
 # channel tracks on metal1 between the logic rows, reached by metal2 from the devices
 set tracks {en sel hib lo enb}
 set track_base 6.1
 set track_pitch 0.6
 set users [dict create]
-proc track {net} {
-    return [expr {$::track_base + $::track_pitch * [lsearch $::tracks $net]}]
-}
-proc drop {net x y} {
-    set level [track $net]
-    vwire m2 $x [expr {min($y, $level) - 0.15}] [expr {max($y, $level) + 0.15}] 0.3
-    via 1 $x $level
-    dict lappend ::users $net $x
-}
 
 set tap_n 1.6
 set row_n 3.8
@@ -94,7 +35,7 @@ set m7 [single pfet_01v8 nor_p 11.8 $row_p]
 set m8 [single pfet_01v8 nor_p 14.2 $row_p]
 foreach device [list $m5 $m6 $m10 $m9] {grow_pad $device bottom}
 foreach device [list $m3 $m4 $m7 $m8] {grow_pad $device top}
-foreach {left right} [list $m5 $m6 $m6 $m10 $m10 $m9 $m3 $m4 $m4 $m7 $m7 $m8] {tie $left $right}
+foreach {left right} [list $m5 $m6 $m6 $m10 $m10 $m9 $m3 $m4 $m4 $m7 $m7 $m8] {strip_tie $left $right}
 foreach {lower upper net} [list $m5 $m3 en $m6 $m4 sel $m10 $m7 sel $m9 $m8 enb] {
     set from [gate_via $lower top]
     set to [gate_via $upper bottom]
@@ -104,7 +45,7 @@ foreach {lower upper net} [list $m5 $m3 en $m6 $m4 sel $m10 $m7 sel $m9 $m8 enb]
 }
 
 # logic sources and outputs
-out $m5 left 6.0
+strip_via $m5 left 6.0
 drop hib 6.0 $row_n
 via 1 13.0 $row_n
 drop lo 13.0 $row_n
@@ -112,10 +53,10 @@ set vss_x 10.6
 via 1 $vss_x $row_n
 vwire m2 $vss_x 0 $row_n 0.3
 via 1 $vss_x $tap_n
-out $m9 right 15.2
+strip_via $m9 right 15.2
 vwire m2 15.2 $tap_n $row_n 0.3
 via 1 15.2 $tap_n
-out $m3 left 6.0
+strip_via $m3 left 6.0
 vwire m2 6.0 $row_p $tap_p 0.3
 via 1 6.0 $tap_p
 via 1 10.6 $row_p
@@ -159,7 +100,7 @@ via 1 8.2 $bar_low
 via 1 8.2 $row_p
 drop hib 8.2 $bar_low
 via 1 15.2 $bar_low
-out $m8 right 15.2
+strip_via $m8 right 15.2
 drop lo 15.2 $bar_low
 
 # pins from the bottom edge; selb drives nothing and ends on a stub

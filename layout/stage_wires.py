@@ -147,20 +147,16 @@ def names_in(path):
     return names
 
 
-def stale(committed, extracted):
-    return max(abs(committed.get(k, 0.0) - extracted.get(k, 0.0)) for k in set(committed) | set(extracted))
+stale = coupling.stale
 
 
 def main(argv):
     args = argv[1:]
-    write = None
-    if "--write" in args:
-        at = args.index("--write")
-        if at + 1 >= len(args):
-            print("stage_wires: --write needs a file", file=sys.stderr)
-            return 1
-        write = args[at + 1]
-        del args[at:at + 2]
+    try:
+        write = coupling.take_option(args, "--write")
+    except ValueError as error:
+        print(f"stage_wires: {error} (a file)", file=sys.stderr)
+        return 1
     try:
         if not args and not write:
             # the nets that the file names must be the drawn stage's own, as signoff extracts it

@@ -75,20 +75,16 @@ def read(path):
     return caps
 
 
-def stale(committed, extracted):
-    return max(abs(committed.get(k, 0.0) - extracted.get(k, 0.0)) for k in set(committed) | set(extracted))
+stale = coupling.stale
 
 
 def main(argv):
     args = argv[1:]
-    write = None
-    if "--write" in args:
-        at = args.index("--write")
-        if at + 1 >= len(args):
-            print("wires: --write needs a file", file=sys.stderr)
-            return 1
-        write = args[at + 1]
-        del args[at:at + 2]
+    try:
+        write = coupling.take_option(args, "--write")
+    except ValueError as error:
+        print(f"wires: {error} (a file)", file=sys.stderr)
+        return 1
     path = args[0] if args else os.environ.get("SIGNOFF_NETLIST", "")
     if not path:
         print("wires: no extracted netlist given", file=sys.stderr)
