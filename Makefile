@@ -18,15 +18,17 @@ all: residue
 
 netlists: $(NETLISTS)
 
-# main job: the residue bench at the typical corner, with the core drawn and extracted
+# main job: the residue bench at the typical corner, with every block drawn and extracted
 residue: netlists layout venv
 	signoff sim signoff/tayres.toml residue --corner tt
 
 # every configuration in signoff/, whole; only SIGNOFF PASS is signed off. The whole stage's
-# configuration runs in the background on most of the cores while the small ones run beside it.
+# configuration runs in the background with a run on every core, while the small ones run beside it
+# two runs at a time, one configuration after another; they end in about a third of the large one's
+# time, which then has the machine to itself.
 CORES := $(shell nproc)
 SMALL_CORES := $(if $(filter 1 2,$(CORES)),1,2)
-LARGE_CORES := $(shell echo $$(( $(CORES) > 2 ? $(CORES) - 2 : 1 )))
+LARGE_CORES := $(CORES)
 SMALL_CONFIGS := $(filter-out signoff/tayres.toml %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlists layout venv
@@ -59,7 +61,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@test -s $@
 
-# the drawn core, flat, from the kit's device generators
+# the drawn blocks, from the kit's device generators, with the kit's Magic set-up
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 # one script a drawn block, each sourcing layout/draw.tcl
