@@ -221,8 +221,11 @@ the table with the modes.
        is longer, and the drawn leaves slow every whole-stage bench, so the additions of the drawn
        stage would take CI well past 30 minutes.
      - serious
-     - Every deck writes its print step as a fraction of the period (T/2000 on the whole stage, 0.1 ns
-       at 5 MS/s), and the small configurations run beside the large one.
+     - Every deck writes its print step as a fraction of the period, and the small configurations run
+       beside the large one. With every leaf extracted the whole stage passed 30 minutes at T/2000 and
+       again at T/1000, so the whole-stage transients print at T/500 (0.4 ns at 5 MS/s), which moved
+       ``step`` at ss_hot by 0.0002 mV in all against T/2000, and the whole stage's configuration takes a
+       run on every core (failure note "Whole run past 30 minutes with every leaf extracted").
      - The time of the whole ``.ci/run`` and of its longest run, in the README.
    * - L4
      - The wire estimates between the blocks sat in spice/tayres.spice, which the stage's own

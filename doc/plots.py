@@ -44,8 +44,8 @@ FOOTERS = {
     "spectrum": "signoff sim signoff/tayres.toml model --corner ss_hot, "
                 "model with parameters from block benches at ss_hot; plot by doc/plots.py",
     "noise": "signoff sim signoff/tayres.toml noise --corner tt, "
-             "core schematic with its extraction's capacitance, other blocks extracted "
-             "(.noise estimate), tt and 100 C; plot by doc/plots.py",
+             "core schematic plus extracted capacitance, other blocks extracted; "
+             "plot by doc/plots.py",
 }
 
 FILES = {

@@ -12,7 +12,7 @@ and +0.49 V). The errors of 0.65 and 0.03 mV split into about 0.31 mV of differe
 0.375 mV).
 
 The first extraction also had 1.4 fF more coupling on each summing node's CF side than on its CS side.
-A copy of the deck with that difference cancelled by hand read 1.09 mV instead of 1.53 mV, which is the
+A copy of the deck with that difference cancelled in its text read 1.09 mV instead of 1.53 mV, which is the
 0.44 mV that 1.4 fF in 1.5 pF predicts, and a 6.4 fF coupling between ``sumn`` and ``sump`` changed
 nothing. The layout now trims the CS bottom-plate straps (CS side minus CF side +0.03 fF on both
 nodes), which gave the 0.647 mV of ``settle`` at tt.

@@ -89,7 +89,7 @@ The tail and bias shares also appear in sampling alone, and their path was not e
 Check of the measure
 --------------------
 
-The charge sense of the bench, with the same band and the same gain at 10 kHz, was run once by hand at
+The charge sense of the bench, with the same band and the same gain at 10 kHz, was run once outside signoff at
 typical and 100 C on a switch into a known capacitor.
 
 .. list-table:: Known answers, uV rms

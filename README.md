@@ -1,112 +1,159 @@
 # tayres
 
 tayres is a fully differential mixed-mode sample-and-hold for the first stage of a 10-bit, 5 MS/s
-pipelined ADC in SKY130 (sky130A), drawn at transistor level. While sampling, the OTA sits in unity
-feedback and CS charges to the input less the OTA offset, with the output-side plate of CF held at vcm
-so that CF stores the offset too. At the early falling edge of phi1a a comparator fed from the sampling
-switches decides one bit. In hold the bottom plates of CS go to refp or refm by that bit, so the output
-is Vin - Vref/2 or Vin + Vref/2 and the OTA swings only half of the 2 Vpp input range. The IP has no
-logic, so there is no logic bench or flow. A Python model of the stage's errors and noise, with its
-parameters from block benches at each corner, gives the SNDR behind an ideal quantizer. The datasheet
-is doc/datasheet.rst.
+pipelined ADC in SKY130 (sky130A), drawn at transistor level as one cell that a converter can place.
+While sampling, the OTA sits in unity feedback and CS charges to the input less the OTA offset, with
+the output-side plate of CF held at vcm so that CF stores the offset too. At the early falling edge of
+phi1a a comparator fed from the sampling switches decides one bit. In hold the bottom plates of CS go
+to refp or refm by that bit, so the output is Vin - Vref/2 or Vin + Vref/2 and the OTA swings only half
+of the 2 Vpp input range. The IP has no logic, so there is no logic bench or flow. A Python model of
+the stage's errors and noise, with its parameters from block benches at each corner, gives the SNDR
+behind an ideal quantizer. The datasheet is doc/datasheet.rst.
+
+The block diagram is the floorplan of the drawn stage, `tayres`, 189.2 x 356.0 um (layout/tayres.tcl;
+picture in doc/stage_layout.png), with the signal running from the top edge to the bottom one:
 
 ```
-                 p1                  p1a: unity feedback, CF plate at vcm
-  inp -50R-[bootstrap]--botp--+--||-CS--+-- sumn --+-----------||-CF--+-- p1ab --+
-                              |         |          |   +-----+        |          |
-                              |      [refsw]       +---| -   |        |          |
-                              |   refp/refm by d       | OTA |--------+----------+--> outp
-                              |                    +---| +   |------------------------> outm
-                        [comparator]-- d           |   +-----+   (mirror image for the inm side)
-                              |                    |      ^ cmc
-  inm -50R-[bootstrap]--botm--+--||-CS--+-- sump --+   [cmfb] senses outp, outm on p1 and p2
-
-  [clkbuf]: phi1, phi1a, phi2 -> p1, p1a, p2 and complements      [bias]: ibias -> every bias voltage
+ top edge:  inp          refp refm  phi1 phi1a phi2   vcm                         inm
+          +------------------------------------------------------------------------------+
+          | [bootstrap]  [refsw]        [clkbuf]             [refsw]    [bootstrap]      |
+          |  inp->botp    botp to       phi1, phi1a, phi2    botm to    inm->botm        |
+          |  on p1        refp/refm     -> p1, p1a, p2       refp/refm  on p1            |
+          |               by d          and complements      by db      (mirrored)       |
+          |                            [comparator]                                      |
+          |                             botp - botm at p1a                               |
+      d <-+                             -> d, db to both refsw                           |
+          |  ===== botp bus (metal3) =====          ===== botm bus (metal3) =====        |
+          | trunks +----------------------- core -----------------------+ trunks         |
+          | p1a    | capacitor array, columns CSp CFp CSm CFm CFm CSm    | p1a           |
+          | p1ab   | CFp CSp, in a ring of dummies; top plates are the   | p1ab          |
+          | vcm    | summing nodes sumn and sump                         | vcm           |
+          | p1     | phi1a gates   OTA (telescopic cascode)  phi1a gates | p2            |
+          | p1b    |               and CMFB                              | p2b           |
+          |        +-----------------------------------------------------+               |
+    vdd ->+                          [bias]  ibias -> every bias voltage                 +<- vss
+          +------------------------------------------------------------------------------+
+ bottom edge:         outp         ibias                          outm
 ```
+
+`vdd` enters at one pin and splits there into two rails, one for the core and the bias generator and
+one for the switch row and the comparator. Nothing is drawn over the capacitor array or the OTA's input
+pair.
 
 ## Results
 
-The figures below come from two runs of `signoff`, as `make test` runs them in `.ci/run` on a clean
-clone of commit b1301e9: `signoff run signoff/tayres.toml` (the whole stage at every corner, and the
-model) and `signoff run signoff/core.toml` (the drawn core: DRC, LVS, extraction and row (1)). In both,
-the core (OTA, CMFB, CS and CF with their gates) is the layout extracted by Magic with capacitance only,
-and the other blocks are their schematics with junction areas and estimated wire loads. `loop` and
-`noise` open the stage inside, so they build it from the core's blocks on the schematic, with every
-capacitance of the extracted core added from benches/core_wires.spice (written by `make core-wires`
-with layout/wires.py, held in step with the extraction by row wires_in_step); their rows are schematic
-figures with the extraction's capacitance. Rows (7) sndr and sndr_static come from the Python model
-with its parameters from block benches at the same corner, and agreement compares the model with the
-extracted core. Each figure is the worst over the corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V,
-100 C), ss_cold (1.62 V, 0 C) and ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes.
-Both runs end SIGNOFF PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
+Every figure below comes from one `.ci/run` on a clean clone of commit 7cd8aed with an empty HOME
+on 8 cores, which runs `signoff run` on each configuration in signoff/ (the Run column names it):
 
-| Row | Limit | Worst value | Where | Source and run | Status |
-|---|---|---|---|---|---|
-| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.342 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met |
-| function: the same at every corner | at most 0.98 mV | 0.428 mV | ss_hot | extracted core, `signoff run signoff/tayres.toml` | met |
-| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.447 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml`, `signoff run signoff/core.toml` | met |
-| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.757 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met (attempt 2) |
-| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.529 V | ff_cold | extracted core, `signoff run signoff/tayres.toml` | met |
-| (3) hold_pm: hold-loop phase margin | at least 60 deg | 88.9 deg | ss_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
-| sample_pm: sampling-loop phase margin | at least 60 deg | 75.6 deg | ss_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
-| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.9 deg | ff_cold | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
-| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.252 mV (sampling 0.211, hold 0.137) | tt, 100 C | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` | met |
-| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 3.24 mV | tt | schematic, `signoff run signoff/tayres.toml` | met |
-| (6) power: supply power of the stage | at most 0.8 mW | 0.674 mW | tt | extracted core, `signoff run signoff/tayres.toml` | met |
-| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.9 dB (61.0 at ss_hot) | ss_cold | model, parameters from block benches, `signoff run signoff/tayres.toml` | met |
-| agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.117 mV (mean 0.106, largest 0.195) | tt | model against the extracted core, `signoff run signoff/tayres.toml` | met |
-| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.169 mV | ss_cold | extracted core, `signoff run signoff/tayres.toml` | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.538 mV | tt | extracted core, `signoff run signoff/tayres.toml` | met, gates nothing |
+- `tayres`: signoff/tayres.toml, the whole stage at every corner, and the model. Every whole-stage
+  bench (`residue`, `step`, `ramp`, `startup`, `clock_load`, `aperture`) simulates every block as the
+  layout extracted by Magic with capacitance only (the core, both bootstrapped switches, both
+  reference switches, the comparator, the clock buffers and the bias generator), in the stage and in
+  its load copy, with the wires between the blocks from the stage's extraction
+  (benches/stage_wires.spice, written by `make stage-wires` with layout/stage_wires.py and held in
+  step with the extraction by row stage_wires_in_step of signoff/stage.toml). `loop` and `noise` open
+  the stage inside the core, so they build the core from its blocks on the schematic with every
+  capacitance of its extraction added (benches/core_wires.spice, row wires_in_step of
+  signoff/core.toml), and take every other block extracted. The block benches (`offset`,
+  `switches`, `clkbuf`, `decision`) simulate their blocks extracted; `ota` simulates the OTA's
+  schematic, which is drawn only inside the core.
+- `stage`: signoff/stage.toml, the stage drawn as one cell and extracted whole, flat, in the
+  `residue` bench with its load copy, with DRC, LVS and the abstract view's check.
+- `core`, `bootstrap`, `refsw`, `comparator`, `clkbuf`, `bias`: each drawn block alone, with DRC, LVS
+  and its row.
+
+Rows (7) sndr and sndr_static come from the Python model with its parameters from block benches at the
+same corner, and agreement compares the model with the whole stage of extracted blocks. Each figure
+is the worst over the corners listed: tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V,
+0 C) and ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes. Every run ends SIGNOFF
+PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
+
+| Row | Limit | Worst value | Where | Source | Run | Status |
+|---|---|---|---|---|---|---|
+| function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.333 mV | tt | every block extracted, stage wires | `tayres` | met |
+| function: the same at every corner | at most 0.98 mV | 0.421 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
+| function on the stage extracted whole, flat | at most 0.98 mV | 0.421 mV | ss_hot | stage extracted whole | `stage` | met |
+| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.434 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
+| settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.675 mV | tt | every block extracted, stage wires | `tayres` | met |
+| (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.526 V | ff_cold | every block extracted, stage wires | `tayres` | met |
+| (3) hold_pm: hold-loop phase margin | at least 60 deg | 88.0 deg | ss_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
+| sample_pm: sampling-loop phase margin | at least 60 deg | 75.4 deg | ss_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
+| (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.9 deg | ff_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
+| (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.251 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
+| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 4.34 mV | tt | comparator and clock buffers extracted | `tayres` | met |
+| (6) power: supply power of the stage | at most 0.8 mW | 0.667 mW | tt | every block extracted, stage wires | `tayres` | met |
+| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.94 dB | ss_cold | model, parameters from block benches | `tayres` | met |
+| agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.051 mV | tt | model against the stage of extracted blocks | `tayres` | met |
+| startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.163 mV | ss_cold | every block extracted, stage wires | `tayres` | met |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met, gates nothing |
 
 Rows of the project's own, from the same runs:
 
-| Row | Limit | Worst value | Where | Source and run |
-|---|---|---|---|---|
-| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.043 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
-| coupling_clocks: coupling of p1 and of p2 to sumn minus that to sump | at most 0.05 fF | 0.000 fF | every corner (one netlist) | extracted core, `signoff run signoff/core.toml` |
-| loop_cm, noise_cm: operating-point common mode under ac and .noise | at most 20 mV from vcm | 19.2 mV | tt, 100 C | schematic with the extraction's capacitance, `signoff run signoff/tayres.toml` |
-| boot_ron, boot_flat: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm, 20% | 73.5 ohm, 10.6% | ss_hot | schematic, `signoff run signoff/tayres.toml` |
-| refsw_ron, refsw_ron_low: reference switch at 1.15 V and 0.65 V | at most 300 ohm | 213 ohm | ss_hot | schematic, `signoff run signoff/tayres.toml` |
-| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.149 mV | ss_hot | schematic, `signoff run signoff/tayres.toml` |
-| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.168 mV | ff, 1.62 V, 100 C | schematic, `signoff run signoff/tayres.toml` |
-| clock_lead_rise, clock_lead_fall: phi1a ahead of phi1 | at least 1 ns | 1.96 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
-| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 0.69 ns | tt | schematic, `signoff run signoff/tayres.toml` |
-| decision_corners: the same without mismatch | at most 3 ns | 1.77 ns | ss_cold | schematic, `signoff run signoff/tayres.toml` |
-| clock_load_p1a, clock_load_p1ab: the stage's load on the phi1a buffers, charge of an edge over the supply | at most 195 fF, 215 fF (the block benches' loads) | 176 fF, 196 fF | ss_hot | extracted core, `signoff run signoff/tayres.toml` |
-| clock_load_p1, _p1b, _p2, _p2b: the same on the phi1 and phi2 buffers | at most 85, 115, 100, 100 fF | 77, 104, 92, 92 fF | ff_cold, ss_hot | extracted core, `signoff run signoff/tayres.toml` |
-| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | 61.8 dB | ss_cold | model, parameters from the `ota` and `mim` benches and the netlist, `signoff run signoff/tayres.toml` |
-| wires_in_step: benches/core_wires.spice against the extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted core, `signoff run signoff/core.toml` |
+| Row | Limit | Worst value | Where | Source | Run |
+|---|---|---|---|---|---|
+| coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.043 fF | one netlist | extracted core | `core` |
+| the same on the stage extracted whole | at most 0.2 fF | 0.043 fF | one netlist | extracted stage | `stage` |
+| coupling_clocks: coupling of p1 and of p2 to sumn minus that to sump | at most 0.05 fF | 0.000 fF | one netlist | extracted core and extracted stage | `core`, `stage` |
+| loop_cm: operating-point common mode under ac | at most 20 mV from vcm | 5.33 mV | ff_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
+| noise_cm: the same under .noise | at most 20 mV from vcm | 2.14 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
+| boot_ron: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm | 68.0 ohm | ss_hot | extracted bootstrap | `bootstrap`, `tayres` |
+| boot_flat: its variation over that range | at most 20% | 12.8 % | ss_hot | extracted bootstrap | `tayres` |
+| refsw_ron: reference switch at 1.15 V | at most 300 ohm | 197 ohm | ss_hot | extracted refsw | `refsw`, `tayres` |
+| refsw_ron_low: the same at 0.65 V | at most 300 ohm | 206 ohm | ss_hot | extracted refsw | `tayres` |
+| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.145 mV | ss_hot | schematic of the OTA | `tayres` |
+| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.161 mV | ff, 1.62 V, 100 C | schematic of the OTA | `tayres` |
+| clock_lead_rise: phi1a ahead of phi1, rising | at least 1 ns | 2.08 ns | ff_cold | extracted clock buffers with the stage's clock loads | `clkbuf`, `tayres` |
+| clock_lead_fall: the same, falling | at least 1 ns | 2.07 ns | ff_cold | extracted clock buffers with the stage's clock loads | `tayres` |
+| decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 1.04 ns | tt sample 1 | extracted comparator and clock buffers | `tayres` |
+| decision_corners: the same without mismatch | at most 3 ns | 2.92 ns | ss_cold | extracted comparator and clock buffers | `comparator`, `tayres` |
+| bias_startup: every bias current against its final value 1 us after vdd has risen in 1 us | within 5% | 0.011 % | ss_hot | extracted bias generator | `bias` |
+| clock_load_p1a: the stage's load on the p1a buffer, charge of an edge over the supply | at most 245 fF (the block benches' load) | 221 fF | ss_hot | every block extracted, stage wires | `tayres` |
+| clock_load_p1ab: the stage's load on the p1ab buffer, charge of an edge over the supply | at most 280 fF (the block benches' load) | 256 fF | ss_hot | every block extracted, stage wires | `tayres` |
+| clock_load_p1: the stage's load on the p1 buffer, charge of an edge over the supply | at most 165 fF (the block benches' load) | 150 fF | ff_cold | every block extracted, stage wires | `tayres` |
+| clock_load_p1b: the stage's load on the p1b buffer, charge of an edge over the supply | at most 192 fF (the block benches' load) | 176 fF | ff_cold | every block extracted, stage wires | `tayres` |
+| clock_load_p2: the stage's load on the p2 buffer, charge of an edge over the supply | at most 163 fF (the block benches' load) | 149 fF | ff_cold | every block extracted, stage wires | `tayres` |
+| clock_load_p2b: the stage's load on the p2b buffer, charge of an edge over the supply | at most 165 fF (the block benches' load) | 150 fF | ff_cold | every block extracted, stage wires | `tayres` |
+| sndr_static: SNDR of the model with the OTA's gain against swing and the capacitors alone | at least 57 dB | 61.79 dB | ss_hot | model, parameters from the `ota` and `mim` benches and the netlist | `tayres` |
+| wires_in_step: benches/core_wires.spice against the core's extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted core | `core` |
+| stage_wires_in_step: benches/stage_wires.spice against the stage's extraction | at most 0.01 fF | 0.0001 fF | one netlist | extracted stage | `stage` |
 
 Noise (row 4) counts the stage's own devices. The charge that each phase freezes is taken from the
 current through the unity-feedback gates, and in hold it is the charge that the load copy samples at
 the fall of phi2a. The shares that are printed beside it and not counted are the load copy's own
-devices (0.184 mV in hold, 0.001 mV in sampling) and the bench's sources (0.012 mV in sampling). The figure is an estimate from `.noise`
-in each frozen phase, because ngspice has no periodic noise analysis.
+devices (0.184 mV in hold) and the bench's sources (0.012 mV in sampling). The
+figure is an estimate from `.noise` in each frozen phase, because ngspice has no periodic noise
+analysis. The frozen operating point sits 2.1 mV from vcm (row noise_cm; failure note "Common
+mode of the frozen noise operating point").
 
-signoff/pending lists no open item: every row of the specification is met. settle_mismatch, which the
-extracted core first missed by 0.014 mV, is met since the clock tracks were moved away from the summing
-buses (attempt 2, failure note "Mismatch settling on the extracted core"). Outside CI, `make crossings`
-runs each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst,
-extracted core): settle is met at all four (0.595 mV at worst, fast devices at 100 C and 1.62 V),
-while the 10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V
-(2.70 mV) and at slow devices with fast passives (2.88 mV).
+Thin margins and figures that moved when the blocks were drawn, from the same run: decision_corners
+is 2.92 ns at ss_cold against 3 ns (1.77 ns with the comparator on the schematic and the stage's old
+clock loads); the comparator's offset sigma is 4.34 mV against 8 mV, 3.24 mV with the comparator on
+the schematic, and the cause of the rise was not separated; the bias generator draws 50 uA with its
+reference, against the 40 uA that the plan's table of blocks sets for it (row 6 is met at 0.667 mW).
 
-Planted faults, each a patch that signoff applies to a copy: tests/faults/clkbuf_phi1a_from_phi1.patch
-(the phi1a buffer chain fed from phi1) turns clock_lead_rise from met to missed,
-tests/faults/bias_cascode_tail_short.patch (the long device under the NMOS cascode bias diode drawn
-3 um long instead of 7 um, which takes about 20 dB off the OTA's gain) turns the model's sndr_static
-from met to missed at ss_hot and ss_cold (the row's corners; at tt and ff_cold the fault leaves the
-`ota` bench no crossing, failure note "Model fault voided at tt and ff_cold"), and
-tests/faults/core_cf_column_on_sump.patch (one CF column of the array on the
-other summing node) fails the core's LVS. All three are caught in the runs above.
+signoff/pending lists no open item: every row of the specification is met, with every block drawn
+and extracted. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.rst, made on commit 7cd8aed's circuit with every block
+extracted): settle is met at all four (0.578 mV at worst, fast devices at 100 C and 1.62 V), while the
+10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V (2.68 mV) and at
+slow devices with fast passives (2.86 mV).
+
+Planted faults, each a patch that signoff applies to a copy, each caught in the runs above:
+
+| Fault | Patch | What it does | Caught by |
+|---|---|---|---|
+| clkbuf_phi1a_from_phi1 | tests/faults/clkbuf_phi1a_from_phi1.patch | the phi1a buffer chain fed from phi1, in the schematic and the layout | clock_lead_rise missed at every corner, 0.08 to 0.15 ns (`tayres`) |
+| bias_cascode_tail_short | tests/faults/bias_cascode_tail_short.patch | the long device under the NMOS cascode bias diode 3 um long instead of 7 um, which takes about 20 dB off the OTA's gain | sndr_static missed at every corner, 51.1 to 56.1 dB (`tayres`) |
+| core_cf_column_on_sump | tests/faults/core_cf_column_on_sump.patch | one CF column of the array on the other summing node | LVS of the core (`core`) |
+| stage_refsw_select_copied | tests/faults/stage_refsw_select_copied.patch | the inm side's reference switch wired as a copy of the inp side's, so both bottom plates take the same reference | LVS of the stage (`stage`) |
 
 ## Behavioural model
 
 model/ holds the model of the stage in Python (numpy and scipy). For each sample the comparator decides
 on the input at the instant phi1a falls at the gates (the bench clock's edge plus the delay of the
-phi1a buffers), against its offset. The charge on CS lags that instant by the aperture
-(CS + CF + Cp)/gm, since the OTA in unity feedback supplies CS's current through its own output. The
-held output solves vout = CS/CF (vin - vplate) - e(vout)/beta, where e is the OTA's input against its
+phi1a buffers), against its offset. The stage holds its input as it was a lead ahead of the bench's
+phi1a edge, which the `aperture` bench measures on the whole stage with ramps of both signs. The held
+output solves vout = CS/CF (vin - vplate) - e(vout)/beta, where e is the OTA's input against its
 output swing, and then settles from 0 V by slewing and one time constant. The stage's own noise of each
 phase is added from a fixed seed. Every parameter comes from a block bench that the model runs at the
 corner through signoff's header and netlist, and the capacitors (MIM units and extracted wiring of each
@@ -118,6 +165,7 @@ summing node) from that netlist:
 | hold-loop time constant, 1/(2 pi f_u) | `loop` |
 | slew rate, the steepest output slope of a full-scale step (a low estimate where the settling is linear) | `step` |
 | delay of the phi1a buffers | `clkbuf` |
+| sampling instant: the lead ahead of the bench's phi1a edge | `aperture` |
 | comparator offset | `offset` |
 | noise of each phase, the stage's own devices | `noise` |
 | MIM unit capacitance at the corner | `mim` |
@@ -126,30 +174,46 @@ Three command benches in signoff/tayres.toml run it: `model` prints sndr_db for 
 full-scale sine at 1965/4096 of fsample behind an ideal quantizer of 1.95 mV steps over +/-0.6 V;
 `agreement` runs the `ramp` bench on the transistors at tt and the model on the same inputs with the
 transistors' bits and no noise, and prints rms_mv; `model_static` keeps only the static error and the
-capacitors and runs in seconds at the slow corners, which the model's fault aims at. To run one while designing:
+capacitors, runs in a minute or two at each corner, and is what the bias fault turns from met to
+missed. To run one while designing:
 
-    signoff sim signoff/tayres.toml model --corner ss_hot      # about 4 minutes
-    signoff sim signoff/tayres.toml agreement --corner tt      # about 8 minutes
+    signoff sim signoff/tayres.toml model --corner ss_hot
+    signoff sim signoff/tayres.toml agreement --corner tt
 
 The model leaves out the charge injection of the switches, the comparator's noise and the slower
 settling tail that the transistors show at the slow corners (0.05 mV in the last 10 ns of the hold at
-ss_cold). The SNDR counts the stage's own noise and not the load copy's, which belongs to the next
-stage. The tests in tests/test_model.py and tests/test_spectrum.py check the equations, the parameter
-reading, the decks' set-up at a corner and the SNDR code against cases with known answers. One case is a listed miss: an
+ss_cold). Against the transistors it keeps a gain about 0.015% high (the input pair's gate-drain
+charge and the OTA's input in the stage, the datasheet's section on the model). The SNDR counts the
+stage's own noise and not the load copy's, which belongs to the next stage. The tests in
+tests/test_model.py and tests/test_spectrum.py check the equations, the parameter reading, the decks'
+set-up at a corner and the SNDR code against cases with known answers. One case is a listed miss: an
 8,192-sample record of 3,930 periods, which repeats the 4,096-sample record, is rejected by the SNDR
 code (`xfail` in tests/test_spectrum.py), while the same length with 3,931 periods passes.
 
-## Layout of the core
+## Layout
 
-![core layout](doc/core_layout.png)
+![stage layout](doc/stage_layout.png)
 
-`make layout` runs layout/core.tcl in Magic and writes build/layout/core.gds, 154.4 x 204.2 um. CS and
-CF share one array of 8 x 3 units of 250 fF inside a ring of 26 dummy units on vss. Every capacitor
-has two columns placed symmetrically about the array's centre (CSp, CFp, CSm, CFm, CFm, CSm, CFp, CSp),
-and the top plates are the summing nodes. The OTA sits on the array's axis below it, with its input
-pair in ABBA order over BAAB, and the phi1a, plate and CMFB gates sit in mirrored banks on each side.
-From the extracted netlist (`python3 layout/coupling.py`, held by rows coupling_sumn, coupling_sump and
-coupling_clocks of signoff/core.toml):
+`make layout` runs one Magic script a drawn block, each sourcing layout/draw.tcl (rectangles, wires,
+vias, kit devices, rows of fingers, channel tracks, pins), and writes build/layout/NAME.gds; then
+layout/tayres.tcl places the blocks and draws every wire between them, and writes
+build/layout/tayres.gds and its abstract view build/layout/tayres.lef. The stage is 189.2 x 356.0 um.
+Each script takes its device sizes from one table at its top. The matching that each block needs:
+
+| Block | Script | Size (um) | Matching |
+|---|---|---|---|
+| core | layout/core.tcl | 154.4 x 206.2 | CS and CF in one array of 8 x 3 units of 250 fF in common centroid (CSp, CFp, CSm, CFm, CFm, CSm, CFp, CSp by column) inside a ring of dummy units; the OTA's input pair ABBA over BAAB; mirrored gate banks |
+| bootstrap | layout/bootstrap.tcl | 34.7 x 48.5 | drawn once, placed twice mirrored; its boosted nodes (the boost capacitor's top, the switch gate) stay inside the cell, and no wire of the stage crosses the cell: the stage's metal2 reaches it only at its ports, 0.3 um inside its edge (read from the GDS with KLayout) |
+| refsw | layout/refsw.tcl | 19.0 x 22.5 | drawn once, placed twice mirrored |
+| comparator | layout/comparator.tcl | 41.6 x 23.3 | input pair and preamplifier loads in common centroid with dummies; ringed by substrate taps |
+| clkbuf | layout/clkbuf.tcl | 38.4 x 15.7 | the three chains drawn by one procedure, each with its true and complement drivers side by side in the same columns and tracks; ringed by substrate taps |
+| bias | layout/bias.tcl | 58.7 x 40.5 | PMOS mirror units of 12 um fingers in common-centroid order (D A B D C D B A D) with a dummy island at each end, their cascodes in the same order; the NMOS devices one finger each in one row with dummies at both ends, not interleaved |
+
+The plan's wiring rules hold in layout/tayres.tcl: nothing over the capacitor array or the OTA's input
+pair, the clocks down both sides of the array by mirrored trunks, `botp` and `botm` as mirrored
+metal3 buses, `vdd` as two rails joined at the pin. On the stage's extraction the summing nodes'
+coupling stays as on the core's (rows coupling_sumn, coupling_sump and coupling_clocks of
+signoff/stage.toml):
 
 | Summing node | Wiring capacitance | CS side minus CF side | Coupling to p1 | Coupling to p2 |
 |---|---|---|---|---|
@@ -160,50 +224,67 @@ About 66 fF of each node's wiring is Magic's count of the metal4 contact over ea
 equal on the CS and CF sides. The CS-CF balance rests on a trim of the CS columns' bottom-plate straps
 in layout/core.tcl (`trim`), which must be tuned again after any change near the summing nodes. p1 and
 p2 switch after phi1a has isolated the summing nodes, so a difference in their coupling to the two
-nodes is an offset in the hold (1.8 V times the difference over CF); the banks' clock tracks sit
-6.6 um under the sumn bus for that reason.
+nodes is an offset in the hold (1.8 V times the difference over CF). The pins and their places are in
+the datasheet's section on the layout.
+
+## Views
+
+| View | Files | Made by |
+|---|---|---|
+| schematics of the leaves | xschem/NAME.sch and .sym (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`) | drawn in xschem; `make netlists` writes build/xschem/NAME.spice |
+| SPICE of the core and the stage | spice/core.spice (OTA, CMFB, capacitors and the phi1a gates), spice/tayres.spice (the stage, devices only) | source, not generated; the reasons for the sizes beside the devices |
+| layout scripts | layout/draw.tcl (the drawing procedures), layout/core.tcl, bootstrap.tcl, refsw.tcl, comparator.tcl, clkbuf.tcl, bias.tcl (one a drawn block), layout/tayres.tcl (the stage) | source, not generated; each takes its sizes from one table at its top |
+| GDS and abstract view | build/layout/NAME.gds for each drawn block, build/layout/tayres.gds and build/layout/tayres.lef | `make layout` (Magic); not committed |
+| extracted netlists | build/signoff/CONFIG/netlists/CELL.spice | `signoff run` (Magic extraction with capacitance); not committed |
+| wires from the extractions | benches/core_wires.spice (the core's capacitances for the opened stage), benches/stage_wires.spice (the wires between the blocks) | `make core-wires` (layout/wires.py), `make stage-wires` (layout/stage_wires.py); committed with their generators, held in step by rows wires_in_step and stage_wires_in_step |
+| benches | benches/*.sp, one ngspice deck a bench, with the shared stimulus and loads | source, not generated; run by `signoff run` and `signoff sim` |
+| model | model/*.py | source, not generated; run by the `model`, `agreement` and `model_static` benches |
+| datasheet | doc/datasheet.rst, doc/results.rst and the PNG plots in doc/ | source, not generated, except doc/results.rst and the plots: doc/results.py writes results.rst from a whole run, `make datasheet` remakes the plots (doc/plots.py, layout/png.py) |
 
 ## Use
 
 On a fresh machine with the tools below, from a clone:
 
-    make         # netlists the schematics, draws the core and runs the residue bench at typical
-    make test    # signoff run on every configuration in signoff/, then the open items
+    make         # netlists the schematics, draws every block and the stage, runs the residue bench at typical
+    make test    # the project's tests, then signoff run on every configuration in signoff/, then the open items
 
 `make test` is what `.ci/run` calls. It makes a virtual environment in build/venv with numpy, scipy,
 pytest and matplotlib at the versions in model/requirements.txt (`make venv`, from the Python package
-index), runs the tests of the project's own code with pytest (tests/), draws the core (`make layout`),
-then runs `signoff run` on signoff/core.toml and signoff/tayres.toml and prints the open items. On a
-clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit b1301e9 took 1324 s, of which
-the core's rows took 96 s and the whole stage's 1006 s; the longest single runs are the ramp bench on
-the extracted core (459 s at ff_cold) and the agreement bench (423 s at tt, with its own ramp). The
-last line of each `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the list in signoff/pending.
+index), runs the tests of the project's own code with pytest (tests/), draws every block and the stage
+(`make layout`), then runs `signoff run` on signoff/tayres.toml in the background with a run on every
+core while the small configurations (bias, bootstrap, clkbuf, comparator, core, refsw, stage) run
+beside it one after another, two runs at a time, and prints the open items. On a clean clone with an empty HOME on
+8 cores, the whole `.ci/run` of commit 7cd8aed took 1486 s: 117 s for the main job (`make`), then the tests and every configuration, with signoff/tayres.toml taking about 1,340 s (its rows 1,320 s) and the small configurations ending after about 14 minutes beside it; the longest single runs were the `model` bench at ss_cold (420 s, with the block benches that it runs) and the `ramp` bench at ss_cold (417 s). The whole-stage
+transients print at T/500 (0.4 ns at 5 MS/s), which moved the `step` figure at ss_hot by 0.0002 mV in
+all against T/2000 (failure note "Whole run past 30 minutes with every leaf extracted"). The last line of
+each `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list in signoff/pending.
 
 `make datasheet` reruns the `agreement`, `step`, `model` and `noise` benches named in the datasheet's
-captions (about 16 minutes) and remakes its plots with doc/plots.py and layout/png.py. After a whole
-run, `build/venv/bin/python doc/results.py` rewrites the datasheet's table of results (doc/results.rst)
+captions and remakes its plots with doc/plots.py and layout/png.py. After a whole run,
+`build/venv/bin/python doc/results.py` rewrites the datasheet's table of results (doc/results.rst)
 from build/signoff.
 
 Outside CI, `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges that the four corners do not reach, and writes doc/crossings.rst.
 
 The project needs these tools on PATH: `signoff` (the sign-off command, which runs the benches at each
-corner, checks DRC, LVS and extraction of the drawn core, and judges every row), `xschem`, `ngspice`,
-`magic`, `netgen` and `klayout`, and the sky130A kit under `$PDK_ROOT` (default /opt/pdk).
+corner, checks DRC, LVS, extraction and the abstract view of the drawn blocks and the stage, and
+judges every row), `xschem`, `ngspice`, `magic`, `netgen` and `klayout`, and the sky130A kit under
+`$PDK_ROOT` (default /opt/pdk).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`), and the xschemrc |
-| spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates) and `tayres.spice` (the whole stage) |
-| layout/ | `core.tcl` (the core in Magic), `coupling.py` (summing-node coupling of the extraction), `wires.py` (the extraction's capacitances for the opened stage), `png.py` (the layout picture) |
-| benches/ | ngspice decks, one a bench, the shared stimulus, the stage's clock loads for the block benches (`clock_loads.spice`), the generated `core_wires.spice`, and `crossings.py` with its corners |
-| signoff/ | `tayres.toml` and `core.toml`, the locked `tayres.limits.toml` and `core.limits.toml`, and `pending` |
+| spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates) and `tayres.spice` (the whole stage, devices only) |
+| layout/ | `draw.tcl` (the drawing procedures), one script a drawn block (`core.tcl`, `bootstrap.tcl`, `refsw.tcl`, `comparator.tcl`, `clkbuf.tcl`, `bias.tcl`), `tayres.tcl` (the stage), `coupling.py` (summing-node coupling of an extraction), `wires.py` and `stage_wires.py` (the extractions' capacitances for the benches), `png.py` (the layout pictures) |
+| benches/ | ngspice decks, one a bench, the shared stimulus, the stage's clock loads for the block benches (`clock_loads.spice`), the generated `core_wires.spice` and `stage_wires.spice`, and `crossings.py` with its corners |
+| signoff/ | one configuration a drawn block (`core`, `bootstrap`, `refsw`, `comparator`, `clkbuf`, `bias`), `stage.toml` (the stage drawn whole), `tayres.toml` (the whole stage at every corner, and the model), the locked NAME.limits.toml beside each, and `pending` |
 | model/ | the behavioural model: the stage's equations (`stage.py`), its parameters from block benches and the netlist (`parameters.py`), the decks' set-up at a corner (`decks.py`), the benches' stimulus (`stimulus.py`), the SNDR code (`spectrum.py`) and the command benches (`bench.py`) |
-| tests/ | tests of the model, the SNDR code, the coupling and wiring scripts, their cases, and the planted faults (faults/) |
-| doc/ | the datasheet with its plots and their generators (`plots.py`, `results.py`), design review, the crossings record and failure notes |
+| tests/ | tests of the model, the SNDR code, the coupling and wiring scripts, their cases (cases/), and the planted faults (faults/) |
+| doc/ | the datasheet with its plots and their generators (`plots.py`, `results.py`), the design review, the crossings record and failure notes (failures/) |
 
 ## Ports
 
