@@ -253,12 +253,16 @@ pytest and matplotlib at the versions in model/requirements.txt (`make venv`, fr
 index), runs the tests of the project's own code with pytest (tests/), draws every block and the stage
 (`make layout`), then runs `signoff run` on signoff/tayres.toml in the background with a run on every
 core while the small configurations (bias, bootstrap, clkbuf, comparator, core, refsw, stage) run
-beside it one after another, two runs at a time, and prints the open items. On a clean clone with an empty HOME on
-8 cores, the whole `.ci/run` of commit 7cd8aed took 1486 s: 117 s for the main job (`make`), then the tests and every configuration, with signoff/tayres.toml taking about 1,340 s (its rows 1,320 s) and the small configurations ending after about 14 minutes beside it; the longest single runs were the `model` bench at ss_cold (420 s, with the block benches that it runs) and the `ramp` bench at ss_cold (417 s). The whole-stage
-transients print at T/500 (0.4 ns at 5 MS/s), which moved the `step` figure at ss_hot by 0.0002 mV in
-all against T/2000 (failure note "Whole run past 30 minutes with every leaf extracted"). The last line of
-each `signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the list in signoff/pending.
+beside it one after another, two runs at a time, and prints the open items. On a clean clone with an
+empty HOME on 8 cores, the whole `.ci/run` of commit 7cd8aed took 1486 s: 117 s for the main job
+(`make`), then the tests and every configuration, with signoff/tayres.toml taking about 1,340 s (its
+rows 1,320 s) and the small configurations ending after about 14 minutes beside it; the longest single
+runs were the `model` bench at ss_cold (420 s, with the block benches that it runs) and the `ramp`
+bench at ss_cold (417 s). The whole-stage transients print at T/500 (0.4 ns at 5 MS/s), which moved the
+`step` figure at ss_hot by 0.0002 mV from T/2000 to T/1000 and by 0.000003 mV from T/1000 to T/500
+(failure note "Whole run past 30 minutes with every leaf extracted"). The last line of each `signoff
+run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the list in signoff/pending.
 
 `make datasheet` reruns the `agreement`, `step`, `model` and `noise` benches named in the datasheet's
 captions and remakes its plots with doc/plots.py and layout/png.py. After a whole run,
