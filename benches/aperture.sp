@@ -33,9 +33,9 @@ einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
-* print step T/500 (0.4 ns at 5 MS/s), which caps the time step: against T/1000 it moved the step
-* bench's error at ss_hot by 0.000003 mV (doc/failures/ci-time-print-step.rst)
-.tran {tper/500} {7*tper}
+* print step T/250 (0.8 ns at 5 MS/s), which caps the time step: against T/500 it moved the step
+* bench's error at ss_hot by 0.0007 mV (doc/failures/ci-time-print-step.rst)
+.tran {tper/250} {7*tper}
 .save v(outp) v(outm) v(d)
 
 .control

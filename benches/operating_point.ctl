@@ -13,8 +13,8 @@ if $phase = 1
   set thold = "$&thold"
   set tsample = "$&tsample"
   let tstop = tsample + 1e-9
-  * print step T/500, as in the whole-stage transient decks
-  let tstep = tper/500
+  * print step T/250, as in the whole-stage transient decks
+  let tstep = tper/250
   tran $&tstep $&tstop
   set settled_plot = $curplot
   set worst_cm = 0

@@ -27,8 +27,8 @@ SETTLE_LIMIT_MV = 0.98
 STEP_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 STEP_HOLDS = (5, 6)
 
-# the bench's print step of a five-hundredth of the period caps the time step, which sets the least row count
-STEP_LEAST_ROWS = round(PERIODS * 500)
+# the bench's print step of a two-hundred-and-fiftieth of the period caps the time step, which sets the least row count
+STEP_LEAST_ROWS = round(PERIODS * 250)
 
 RAMP_SAMPLES = 32
 AGREEMENT_LIMIT_MV = 0.4
@@ -196,7 +196,7 @@ def load_step():
 
         if len(table) < STEP_LEAST_ROWS:
             raise InputError(f"{shown(path)}: {len(table)} rows, fewer than the {STEP_LEAST_ROWS} "
-                             f"that a print step of a five-hundredth of the period gives")
+                             f"that a print step of a two-hundred-and-fiftieth of the period gives")
         if np.any(np.diff(time) <= 0):
             raise InputError(f"{shown(path)}: the time column does not increase")
         if abs(time[0]) > 1e-12 or abs(time[-1] - PERIODS * PERIOD) > 0.1e-9:

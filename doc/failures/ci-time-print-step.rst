@@ -47,8 +47,23 @@ error control still shortens the step on every edge. The block benches keep thei
 (T/4000 to T/20000), where edges are timed to tens of picoseconds. The ratio of 70 s to 53 s
 left too little margin on its own, and the two cores of the small configurations stood idle for the
 last 22 minutes of the run, so ``make test`` now gives signoff/tayres.toml a run on every core while
-the small configurations still run beside it two at a time; they end after about 14 minutes. The
-time of the whole .ci/run after these changes is in the README.
+the small configurations still run beside it two at a time; they end after about 14 minutes.
+
+The whole .ci/run of commit 7cd8aed then took 1,486 s, and of d1af4ad, which changed only
+documents, 1,812 s: the machine ran every bench about a fifth slower (the main job's ``residue`` at
+tt took 182 s against 117 s), which left no margin. Fix (attempt 3): the whole-stage transients print
+at T/250 (0.8 ns at 5 MS/s), and .ci/run no longer runs the main job (``make``) before ``make test``,
+which runs the same ``residue`` bench among the rest. The ``step`` run at ss_hot of d1af4ad's clone:
+
+============ ========== ============= ========
+Print step   error_mv   error_60ns_mv time (s)
+============ ========== ============= ========
+T/500        0.433892   0.704071      51
+T/250        0.433231   0.703040      43
+============ ========== ============= ========
+
+The error moves by 0.0007 mV and the slew rates by 0.03%. The time of the whole .ci/run after these
+changes is in the README.
 
 The same run showed the ``ota`` bench at ss_cold taking 489 s against 33 s at ss_hot, and the bench
 runs at ss_cold four times in a whole run (its own row, ``model``, ``model_static`` and the bias
