@@ -64,7 +64,7 @@ Row (4) is an estimate from ``.noise`` in each phase with the switches frozen, b
 periodic noise analysis. In sampling the figure is the charge frozen on the summing nodes as phi1a
 falls, and in hold the charge that the load copy samples as phi2a falls, both referred to the input.
 Each includes the sampled kT/C of the switches and the OTA's noise. By block, at tt and 100 C
-(``signoff run signoff/tayres.toml`` of commit 7cd8aed, the core's schematic with its extraction's
+(``signoff run signoff/tayres.toml`` of commit c418dbf, the core's schematic with its extraction's
 capacitance and every other block extracted):
 
 ======================= ============== ============
@@ -144,7 +144,7 @@ prints ``sndr_db`` (noise drawn from the corner's seed), with ``sndr_noiseless_d
 the transistors' own bits and no noise, and prints ``rms_mv``. ``model_static`` keeps only the static
 error and the capacitors, and runs in a minute or two at each corner.
 
-At the slow corners the ``model`` bench of the whole run of commit 7cd8aed printed:
+At the slow corners the ``model`` bench of the whole run of commit c418dbf printed:
 
 =============================== ========= =========
 Figure                          ss_hot    ss_cold
@@ -154,14 +154,14 @@ summing node's other load (pF)  0.423     0.442
 beta                            0.447     0.444
 hold-loop tau (ns)              4.41      2.61
 slew rate (V/ns)                0.072     0.077
-sampling lead (ns)              2.17      1.77
+sampling lead (ns)              2.17      1.76
 phi1a buffer delay (ns)         0.70      0.74
 comparator offset (mV)          0.244     0.342
 noise, sampling and hold (mV)   0.237,    0.247,
                                 0.122     0.108
 largest residue (V)             0.541     0.537
-SNDR without noise (dB)         61.76     61.75
-SNDR (dB)                       60.98     60.94
+SNDR without noise (dB)         61.76     61.77
+SNDR (dB)                       61.00     60.98
 =============================== ========= =========
 
 The ideal quantizer alone gives 62.0 dB on this sine (a perfect stage through the same code), so the
@@ -201,9 +201,9 @@ residue: 0.117 mV rms, 0.105 mV on average. The two causes were separated with c
   above the ``ota`` bench's at the same output, and 0.03 to 0.04 mV was not separated. The model keeps
   this slope, 0.08 mV at the largest residue.
 
-With every block extracted, ``aperture`` gives a lead of 1.78 ns at tt, and ``agreement`` reads
-0.051 mV rms, -0.0003 mV on average and 0.089 mV at most, what is left being the slope
-(``signoff run signoff/tayres.toml`` of commit 7cd8aed).
+With every block extracted, ``aperture`` gives a lead of 1.79 ns at tt, and ``agreement`` reads
+0.051 mV rms, -0.0001 mV on average and 0.090 mV at most, what is left being the slope
+(``signoff run signoff/tayres.toml`` of commit c418dbf).
 
 .. figure:: residue_tt.png
 
@@ -274,4 +274,6 @@ Pin         Edge         Layer  Position (centre)
    from build/layout/core.gds.
 
 ``make datasheet`` reruns the four simulations named in the captions and remakes every plot. The
-PNGs in doc/ are committed with their generators.
+PNGs in doc/ are committed with their generators. They were made on commit 7cd8aed, whose circuit is
+that of the results above; its whole-stage benches printed at T/500 rather than T/250, which moves
+the settling figure at ss_hot by 0.0007 mV.

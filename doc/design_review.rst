@@ -223,10 +223,11 @@ the table with the modes.
      - serious
      - Every deck writes its print step as a fraction of the period, and the small configurations run
        beside the large one. With every leaf extracted the whole stage passed 30 minutes at T/2000 and
-       again at T/1000, so the whole-stage transients print at T/500 (0.4 ns at 5 MS/s), which moved
-       ``step`` at ss_hot by 0.0002 mV from T/2000 to T/1000 and 0.000003 mV from T/1000 to T/500,
-       and the whole stage's configuration takes a run on every core (failure note "Whole run past 30
-       minutes with every leaf extracted"). The whole .ci/run of 7cd8aed took 1486 s.
+       again at T/1000, and at T/500 the whole .ci/run took 1,486 s, then 1,812 s on a slower day, so
+       the whole-stage transients print at T/250 (0.8 ns at 5 MS/s), which moved ``step`` at ss_hot by
+       0.0002 mV from T/2000 to T/1000, 0.000003 mV from T/1000 to T/500 and 0.0007 mV from T/500 to
+       T/250; the whole stage's configuration takes a run on every core, and .ci/run no longer repeats
+       the main job (failure note "Whole run past 30 minutes with every leaf extracted").
      - The time of the whole ``.ci/run`` and of its longest run, in the README.
    * - L4
      - The wire estimates between the blocks sat in spice/tayres.spice, which the stage's own

@@ -42,7 +42,7 @@ pair.
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit 7cd8aed with an empty HOME
+Every figure below comes from one `.ci/run` on a clean clone of commit c418dbf with an empty HOME
 on 8 cores, which runs `signoff run` on each configuration in signoff/ (the Run column names it):
 
 - `tayres`: signoff/tayres.toml, the whole stage at every corner, and the model. Every whole-stage
@@ -71,9 +71,9 @@ PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 | Row | Limit | Worst value | Where | Source | Run | Status |
 |---|---|---|---|---|---|---|
 | function_typ: residue error over a 12-input staircase | at most 0.98 mV | 0.333 mV | tt | every block extracted, stage wires | `tayres` | met |
-| function: the same at every corner | at most 0.98 mV | 0.421 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
-| function on the stage extracted whole, flat | at most 0.98 mV | 0.421 mV | ss_hot | stage extracted whole | `stage` | met |
-| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.434 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
+| function: the same at every corner | at most 0.98 mV | 0.422 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
+| function on the stage extracted whole, flat | at most 0.98 mV | 0.422 mV | ss_hot | stage extracted whole | `stage` | met |
+| (1) settle: residue error after full-scale steps, 90 ns hold | at most 0.98 mV | 0.433 mV | ss_hot | every block extracted, stage wires | `tayres` | met |
 | settle_mismatch: mean + 3 sigma of 20 samples | at most 0.98 mV | 0.675 mV | tt | every block extracted, stage wires | `tayres` | met |
 | (2) swing: peak differential output on a full-scale ramp | at most 0.6 V | 0.526 V | ff_cold | every block extracted, stage wires | `tayres` | met |
 | (3) hold_pm: hold-loop phase margin | at least 60 deg | 88.0 deg | ss_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
@@ -82,7 +82,7 @@ PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 | (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.251 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
 | (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 4.34 mV | tt | comparator and clock buffers extracted | `tayres` | met |
 | (6) power: supply power of the stage | at most 0.8 mW | 0.667 mW | tt | every block extracted, stage wires | `tayres` | met |
-| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.94 dB | ss_cold | model, parameters from block benches | `tayres` | met |
+| (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.98 dB | ss_cold | model, parameters from block benches | `tayres` | met |
 | agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.051 mV | tt | model against the stage of extracted blocks | `tayres` | met |
 | startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.163 mV | ss_cold | every block extracted, stage wires | `tayres` | met |
 | settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met, gates nothing |
@@ -94,8 +94,8 @@ Rows of the project's own, from the same runs:
 | coupling_sumn, coupling_sump: summing-node coupling, CS side minus CF side | at most 0.2 fF | 0.043 fF | one netlist | extracted core | `core` |
 | the same on the stage extracted whole | at most 0.2 fF | 0.043 fF | one netlist | extracted stage | `stage` |
 | coupling_clocks: coupling of p1 and of p2 to sumn minus that to sump | at most 0.05 fF | 0.000 fF | one netlist | extracted core and extracted stage | `core`, `stage` |
-| loop_cm: operating-point common mode under ac | at most 20 mV from vcm | 5.33 mV | ff_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
-| noise_cm: the same under .noise | at most 20 mV from vcm | 2.14 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
+| loop_cm: operating-point common mode under ac | at most 20 mV from vcm | 5.34 mV | ff_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
+| noise_cm: the same under .noise | at most 20 mV from vcm | 2.13 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` |
 | boot_ron: bootstrapped switch from 0.4 to 1.4 V | at most 150 ohm | 68.0 ohm | ss_hot | extracted bootstrap | `bootstrap`, `tayres` |
 | boot_flat: its variation over that range | at most 20% | 12.8 % | ss_hot | extracted bootstrap | `tayres` |
 | refsw_ron: reference switch at 1.15 V | at most 300 ohm | 197 ohm | ss_hot | extracted refsw | `refsw`, `tayres` |
@@ -131,12 +131,12 @@ clock loads); the comparator's offset sigma is 4.34 mV against 8 mV, 3.24 mV wit
 the schematic, and the cause of the rise was not separated; the bias generator draws 50 uA with its
 reference, against the 40 uA that the plan's table of blocks sets for it (row 6 is met at 0.667 mW).
 
-signoff/pending lists no open item: every row of the specification is met, with every block drawn
-and extracted. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
-specification's ranges (doc/crossings.rst, made on commit 7cd8aed's circuit with every block
-extracted): settle is met at all four (0.578 mV at worst, fast devices at 100 C and 1.62 V), while the
-10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V (2.68 mV) and at
-slow devices with fast passives (2.86 mV).
+signoff/pending lists no open item: every row of the specification is met, with every block drawn and
+extracted. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+specification's ranges (doc/crossings.rst, made on commit 7cd8aed, with every block extracted and the
+earlier print step of T/500): settle is met at all four (0.578 mV at worst, fast devices at 100 C and
+1.62 V), while the 10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V
+(2.68 mV) and at slow devices with fast passives (2.86 mV).
 
 Planted faults, each a patch that signoff applies to a copy, each caught in the runs above:
 
@@ -254,15 +254,16 @@ index), runs the tests of the project's own code with pytest (tests/), draws eve
 (`make layout`), then runs `signoff run` on signoff/tayres.toml in the background with a run on every
 core while the small configurations (bias, bootstrap, clkbuf, comparator, core, refsw, stage) run
 beside it one after another, two runs at a time, and prints the open items. On a clean clone with an
-empty HOME on 8 cores, the whole `.ci/run` of commit 7cd8aed took 1486 s: 117 s for the main job
-(`make`), then the tests and every configuration, with signoff/tayres.toml taking about 1,340 s (its
-rows 1,320 s) and the small configurations ending after about 14 minutes beside it; the longest single
-runs were the `model` bench at ss_cold (420 s, with the block benches that it runs) and the `ramp`
-bench at ss_cold (417 s). The whole-stage transients print at T/500 (0.4 ns at 5 MS/s), which moved the
-`step` figure at ss_hot by 0.0002 mV from T/2000 to T/1000 and by 0.000003 mV from T/1000 to T/500
-(failure note "Whole run past 30 minutes with every leaf extracted"). The last line of each `signoff
-run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
-on the list in signoff/pending.
+empty HOME on 8 cores, the whole `.ci/run` of commit c418dbf took 1279 s: `make venv`, the tests and
+every configuration, with signoff/tayres.toml ending about 1,250 s after the start (its rows 1,233 s)
+and the small configurations ending after about 12 minutes beside it; the longest single runs were the
+`model` bench at ss_cold (508 s, with the block benches that it runs) and the `ramp` bench (459 s). The
+whole-stage transients print at T/250 (0.8 ns at 5 MS/s), which moved the `step` figure at ss_hot by
+0.0002 mV from T/2000 to T/1000, 0.000003 mV from T/1000 to T/500 and 0.0007 mV from T/500 to T/250
+(failure note "Whole run past 30 minutes with every leaf extracted"). `.ci/run` calls `make venv` and
+`make test` only, since `make test` runs the main job's bench among the rest. The last line of each
+`signoff run` is its verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list in signoff/pending.
 
 `make datasheet` reruns the `agreement`, `step`, `model` and `noise` benches named in the datasheet's
 captions and remakes its plots with doc/plots.py and layout/png.py. After a whole run,
