@@ -3,8 +3,8 @@ tayres settling after full-scale steps
 .include ../spice/core.spice
 .include ../spice/tayres.spice
 
-* the undrawn leaves, for a configuration that lists only the core's cells; where they are listed,
-* signoff drops these copies
+* the leaves' schematics, for a configuration that does not list them (signoff/core.toml); where a
+* configuration lists a leaf with its layout, signoff drops its copy here
 .include ../build/xschem/bootstrap.spice
 .include ../build/xschem/comparator.spice
 .include ../build/xschem/refsw.spice

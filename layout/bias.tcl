@@ -1,4 +1,6 @@
-# device sizes, in um; finger is the drawn finger width
+# device sizes, in um; finger is the drawn finger width. The reasons for each size stand beside its
+# device in xschem/bias.sch; mn2, the vbcm diode, is 1.6 um so that the drawn stage's output common
+# mode sits near vcm (failure note "Common mode of the frozen noise operating point")
 set sizes {
     mirror    {l 2    finger 12  mp0 24  mp1 24  mp2 12  mp3 48}
     cascode   {l 0.5  finger 6   mp0c 12 mp1c 12 mp2c 6  mp3c 24}
