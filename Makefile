@@ -8,42 +8,59 @@ PYTHON_EXE ?= python3
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias
+LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias mdac_caps dacsw threshold
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists test residue signoff crossings clean venv datasheet
-.PHONY: layout layout-png core-wires stage-wires
+.PHONY: all netlists test pipeline residue signoff crossings clean venv datasheet
+.PHONY: layout layout-png core-wires stage-wires mdac-offset
 
-all: residue
+all: pipeline
 
 netlists: $(NETLISTS)
 
-# main job: the residue bench at the typical corner, with every block drawn and extracted
+# main job: the two stages and the correction logic at the typical corner, the S/H's blocks drawn
+# and extracted
+pipeline: netlists layout venv
+	signoff sim signoff/mdac.toml pipeline --corner tt
+
 residue: netlists layout venv
 	signoff sim signoff/tayres.toml residue --corner tt
 
-# every configuration in signoff/, whole; only SIGNOFF PASS is signed off. The whole stage's
-# configuration runs in the background with a run on every core, while the small ones run beside it
-# two runs at a time, one configuration after another; they end in about a third of the large one's
-# time, which then has the machine to itself.
+# every configuration in signoff/, whole; only SIGNOFF PASS is signed off. The two large configurations
+# (the S/H's and the second stage's) run in the background with a run on every core each, while the
+# small ones run beside them two runs at a time, one configuration after another.
 CORES := $(shell nproc)
 SMALL_CORES := $(if $(filter 1 2,$(CORES)),1,2)
 LARGE_CORES := $(CORES)
-SMALL_CONFIGS := $(filter-out signoff/tayres.toml %.limits.toml,$(wildcard signoff/*.toml))
+LARGE_CONFIGS := signoff/tayres.toml signoff/mdac.toml
+SMALL_CONFIGS := $(filter-out $(LARGE_CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlists layout venv
 	@status=0; $(PYTHON) -m pytest tests -q -rxX || status=1; \
-	rm -f build/signoff-tayres.log build/signoff-tayres.status; \
-	( signoff run signoff/tayres.toml -j $(LARGE_CORES) > build/signoff-tayres.log 2>&1; \
-	  echo $$? > build/signoff-tayres.status ) & \
+	for config in $(LARGE_CONFIGS); do \
+		name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.status; \
+		( signoff run $$config -j $(LARGE_CORES) > build/signoff-$$name.log 2>&1; \
+		  echo $$? > build/signoff-$$name.status ) & \
+	done; \
 	for config in $(SMALL_CONFIGS); do \
 		signoff run $$config -j $(SMALL_CORES) || status=1; \
 	done; \
 	wait; \
-	cat build/signoff-tayres.log; \
-	test "$$(cat build/signoff-tayres.status 2>/dev/null)" = 0 || status=1; \
+	for config in $(LARGE_CONFIGS); do \
+		name=$$(basename $$config .toml); cat build/signoff-$$name.log; \
+		test "$$(cat build/signoff-$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; \
 	echo "open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || true; \
 	exit $$status
+
+# outside CI: the two stages at tt with 5 mV planted at the input of the second stage's OTA, in a copy
+# of the tree; its sample lines against those of `make pipeline` show what the offset moves
+mdac-offset: netlists layout venv
+	rm -rf build/offset && mkdir -p build/offset/build
+	git ls-files | tar -cf - -T - | tar -xf - -C build/offset
+	cp -r build/xschem build/layout build/offset/build/
+	patch -d build/offset -p1 < tests/cases/mdac_ota_offset.patch
+	cd build/offset && signoff sim signoff/mdac.toml pipeline --corner tt
 
 # outside CI: each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst
 crossings: netlists layout

@@ -120,8 +120,9 @@ foreach level 0 0.2 -0.2 0.4 -0.4 0.5 -0.5 0.6 -0.6 0.1 -0.1 0.3 -0.3
   let gain_at[slot] = gain[next - 1] + share*(gain[next] - gain[next - 1])
   let slot = slot + 1
 end
-let err_p = 0.5/0.47*(vid_at[5] - vid_at[0])*1000
-let err_m = 0.5/0.47*(vid_at[0] - vid_at[6])*1000
+* closed-loop error e/beta with beta 0.47
+let err_p = (vid_at[5] - vid_at[0])/0.47*1000
+let err_m = (vid_at[0] - vid_at[6])/0.47*1000
 let static_error = max(err_p, err_m)
 let gain0 = db(gain_at[0])
 let gain100 = db(min(gain_at[1], gain_at[2]))

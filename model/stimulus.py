@@ -68,7 +68,7 @@ def source(path, name, known):
 class Harness:
     # the clocks and references that every whole-stage bench shares
 
-    def __init__(self, path=ROOT / "benches" / "harness.spice"):
+    def __init__(self, path=ROOT / "benches" / "clocks.spice"):
         self.path = path
         self.params = params(path, {"vdd": 1.8})
         self.period = self.params["tper"]
