@@ -11,8 +11,12 @@ PYTHON := $(VENV)/bin/python
 LEAVES := ota cmfb caps bootstrap comparator refsw clkbuf bias mdac_caps dacsw threshold
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
+# the correction logic as benches/correction_cosim.spice loads it into ngspice
+COSIM := build/rtl/correction_cosim.vvp
+
 .PHONY: all netlists test pipeline residue signoff crossings clean venv datasheet
 .PHONY: layout layout-png core-wires stage-wires mdac-offset
+.PHONY: rtl-check
 
 all: pipeline
 
@@ -20,7 +24,7 @@ netlists: $(NETLISTS)
 
 # main job: the two stages and the correction logic at the typical corner, the S/H's blocks drawn
 # and extracted
-pipeline: netlists layout venv
+pipeline: netlists layout venv $(COSIM)
 	signoff sim signoff/mdac.toml pipeline --corner tt
 
 residue: netlists layout venv
@@ -35,7 +39,7 @@ LARGE_CORES := $(CORES)
 LARGE_CONFIGS := signoff/tayres.toml signoff/mdac.toml
 SMALL_CONFIGS := $(filter-out $(LARGE_CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout venv
+test: netlists layout venv $(COSIM)
 	@status=0; $(PYTHON) -m pytest tests -q -rxX || status=1; \
 	for config in $(LARGE_CONFIGS); do \
 		name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.status; \
@@ -55,10 +59,10 @@ test: netlists layout venv
 
 # outside CI: the two stages at tt with 5 mV planted at the input of the second stage's OTA, in a copy
 # of the tree; its sample lines against those of `make pipeline` show what the offset moves
-mdac-offset: netlists layout venv
+mdac-offset: netlists layout $(COSIM)
 	rm -rf build/offset && mkdir -p build/offset/build
 	git ls-files | tar -cf - -T - | tar -xf - -C build/offset
-	cp -r build/xschem build/layout build/offset/build/
+	cp -r build/xschem build/layout build/rtl build/offset/build/
 	patch -d build/offset -p1 < tests/cases/mdac_ota_offset.patch
 	cd build/offset && signoff sim signoff/mdac.toml pipeline --corner tt
 
@@ -119,6 +123,23 @@ datasheet: netlists layout venv
 layout-png: build/layout/core.gds build/layout/tayres.gds
 	$(PYTHON_EXE) layout/png.py build/layout/core.gds doc/core_layout.png
 	$(PYTHON_EXE) layout/png.py build/layout/tayres.gds doc/stage_layout.png --blocks
+
+$(COSIM): rtl/correction.sv rtl/correction_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# the correction logic outside signoff: the Verilog that benches/correction_cosim.spice loads, both
+# Icarus benches, the harness on known codes and a synthesis. The check deck runs in build/rtl with
+# $ROOT made relative, since ngspice lowers the case of a path in sim_args.
+rtl-check: venv $(COSIM)
+	SIGNOFF_DIR=build/rtl $(PYTHON) -m model.correction_bench correction
+	SIGNOFF_DIR=build/rtl $(PYTHON) -m model.correction_bench reset
+	sed 's|$$ROOT|../..|g' benches/correction_cosim.spice > build/rtl/correction_cosim.spice
+	cp benches/correction_cosim_check.sp build/rtl/
+	cd build/rtl && timeout 300 ngspice -b correction_cosim_check.sp > correction_cosim_check.log 2>&1
+	grep -x 'cosim_errors = 0' build/rtl/correction_cosim_check.log
+	yosys -q -l build/rtl/synth.log -p "read_slang rtl/correction.sv; synth -top correction; stat"
+	grep -E '^ +[0-9]+ +cells$$' build/rtl/synth.log | tail -1
 
 clean:
 	rm -rf build

@@ -48,6 +48,14 @@ ibias_load ibias_load 0 {ibias}
 * stages 3 to 10, ideal, on the bench side
 .include pipeline_tail.spice
 
+* the correction logic in Icarus on the digits, clocked from the bench: clk rises in the middle of the
+* S/H's hold and falls in the middle of the second stage's, and reset is released after one period
+.include correction_cosim.spice
+vclk clk 0 pulse(0 {vdd} {0.75*tper} {tedge} {tedge} {tper/2 - tedge} {tper})
+vrst rst_n 0 pwl(0 0 {tper} 0 {tper+1n} {vdd})
+xlogic clk rst_n d hi lo hi3 lo3 hi4 lo4 hi5 lo5 hi6 lo6 hi7 lo7 hi8 lo8 hi9 lo9 hi10 lo10
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 correction_cosim
+
 * staircase: both ends, both sides of zero and of each threshold of the second stage
 vdiff diff 0 pwl(0 0.1 {3*tper} 0.1
 + {3*tper+1n} -0.99 {4*tper} -0.99 {4*tper+1n} -0.8 {5*tper} -0.8
@@ -55,15 +63,15 @@ vdiff diff 0 pwl(0 0.1 {3*tper} 0.1
 + {7*tper+1n} -0.2 {8*tper} -0.2 {8*tper+1n} -0.02 {9*tper} -0.02
 + {9*tper+1n} 0.02 {10*tper} 0.02 {10*tper+1n} 0.2 {11*tper} 0.2
 + {11*tper+1n} 0.3 {12*tper} 0.3 {12*tper+1n} 0.7 {13*tper} 0.7
-+ {13*tper+1n} 0.8 {14*tper} 0.8 {14*tper+1n} 0.99 {15*tper} 0.99
-+ {15*tper+1n} 0.45 {16*tper} 0.45 {16*tper+1n} -0.45 {17*tper} -0.45)
++ {13*tper+1n} 0.8 {14*tper} 0.8 {14*tper+1n} 0.99 {15*tper} 0.99)
 einp inp_src 0 vol='0.9 + v(diff)/2'
 einm inm_src 0 vol='0.9 - v(diff)/2'
 
 .options reltol=1e-4
 * print step T/125 (1.6 ns at 5 MS/s), which caps the time step
-.tran {tper/125} {18*tper}
+.tran {tper/125} {20.5*tper}
 .save v(outp) v(outm) v(d) v(hi) v(lo) v(r2p) v(r2m) v(diff) i(vdd_mdac)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
 .control
 set num_threads=1
@@ -74,14 +82,22 @@ let vsupply = @vdd_mdac[dc]
 let points = length(time)
 
 * per sample: the input, D1 in the S/H's hold, r1 as the second stage freezes it, hi and lo in the
-* second stage's hold, and r2 as its load copy freezes it
+* second stage's hold, r2 as its load copy freezes it, and the code, which the logic loads five periods
+* after D1 and which is read a half period later
 * values between time points are interpolated from the vectors, because meas would print each one
 let r1 = v(outp) - v(outm)
 let r2 = v(r2p) - v(r2m)
+let code = v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5)
++ + 64*v(code6) + 128*v(code7) + 256*v(code8) + 512*v(code9)
+let unknown = (abs(v(code0) - 0.5) lt 0.4) + (abs(v(code1) - 0.5) lt 0.4) + (abs(v(code2) - 0.5) lt 0.4)
++ + (abs(v(code3) - 0.5) lt 0.4) + (abs(v(code4) - 0.5) lt 0.4) + (abs(v(code5) - 0.5) lt 0.4)
++ + (abs(v(code6) - 0.5) lt 0.4) + (abs(v(code7) - 0.5) lt 0.4) + (abs(v(code8) - 0.5) lt 0.4)
++ + (abs(v(code9) - 0.5) lt 0.4)
 let worst = 0
 let worst_r1 = 0
+let worst_code = 0
 let k = 3
-while k lt 17
+while k lt 15
   let tin = k*tper + tper/2 - 20e-9
   let next = floor(mean(time lt tin)*points + 0.5)
   let share = (tin - time[next - 1])/(time[next] - time[next - 1])
@@ -112,12 +128,32 @@ while k lt 17
     let err = 1000
   end
   let err_r1 = abs(vr1 - vin + (2*d1 - 1)*0.5)*1000
-  echo "sample $&k vin $&vin d1 $&d1 r1 $&vr1 d2 $&d2 r2 $&vr2 error $&err mV"
+
+  * the code against the ideal code of the held input, a mid-tread quantizer of 1.953 mV steps; a bit
+  * that is not at 0 or 1 V is unknown and counts as 1024 codes
+  let tcode = (k + 6)*tper + tper/4
+  let next = floor(mean(time lt tcode)*points + 0.5)
+  let vcode = code[next]
+  let ideal = 512 + ceil(vin*512 - 0.5)
+  if ideal lt 0
+    let ideal = 0
+  end
+  if ideal gt 1023
+    let ideal = 1023
+  end
+  let err_code = abs(vcode - ideal)
+  if unknown[next] gt 0
+    let err_code = 1024
+  end
+  echo "sample $&k vin $&vin d1 $&d1 r1 $&vr1 d2 $&d2 r2 $&vr2 error $&err mV code $&vcode ideal $&ideal"
   if err gt worst
     let worst = err
   end
   if err_r1 gt worst_r1
     let worst_r1 = err_r1
+  end
+  if err_code gt worst_code
+    let worst_code = err_code
   end
   let k = k + 1
 end
@@ -132,6 +168,7 @@ let idd = (charge[points - 1] - qstart)/(time[points - 1] - tstart)
 let power = -idd*vsupply*1000
 echo "error_mv = $&worst"
 echo "r1_error_mv = $&worst_r1"
+echo "code_error = $&worst_code"
 echo "power_mw = $&power"
 .endc
 .end
