@@ -8,7 +8,7 @@ xbootm vdd_dut 0 inm botm p1 p1b bootstrap
 xota vdd_dut 0 sump sumn ota_outp ota_outm cmc vbn vbcn vbcp vbp ota
 xcaps botp botm sumn sump fbp fbm 0 mdac_caps
 xcmfb vdd_dut 0 outp outm cmc vcm2 vbcm p1 p1b p2 p2b cmfb
-xgates vdd_dut 0 sump sumn outp outm botp botm fbp fbm p1a p1ab p2 p2b mdac_gates
+xgates vdd_dut 0 sump sumn outp outm botp botm fbp fbm p1a p1ab p2 mdac_gates
 xladder ref2p ref2m thhi thlo 0 threshold_ladder
 xhi vdd_dut 0 botp botm thhi thlo p1a p1ab hi hib vbn threshold
 xlo vdd_dut 0 botp botm thlo thhi p1a p1ab lo lob vbn threshold

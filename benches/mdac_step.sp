@@ -12,15 +12,16 @@ vdd_load vdd_load 0 {vdd}
 ibias_mdac ibias_mdac 0 {ibias}
 ibias_load ibias_load 0 {ibias}
 
-* r1 steps while the stage holds: one period of warm-up, then 0.24, -0.26, 0.6, -0.24, 0.26, -0.6 V
-vdiff diff 0 pwl(0 0.1 {tper} 0.1
-+ {tper+1n} 0.24 {2*tper} 0.24 {2*tper+1n} -0.26 {3*tper} -0.26
-+ {3*tper+1n} 0.6 {4*tper} 0.6 {4*tper+1n} -0.24 {5*tper} -0.24
-+ {5*tper+1n} 0.26 {6*tper} 0.26 {6*tper+1n} -0.6 {7*tper} -0.6)
+* r1 steps while the stage holds: three periods of warm-up, in which the cmfb settles, then 0.24,
+* -0.26, 0.6, -0.24, 0.26 and -0.6 V
+vdiff diff 0 pwl(0 0.1 {3*tper} 0.1
++ {3*tper+1n} 0.24 {4*tper} 0.24 {4*tper+1n} -0.26 {5*tper} -0.26
++ {5*tper+1n} 0.6 {6*tper} 0.6 {6*tper+1n} -0.24 {7*tper} -0.24
++ {7*tper+1n} 0.26 {8*tper} 0.26 {8*tper+1n} -0.6 {9*tper} -0.6)
 
 .options reltol=1e-4
 * print step T/125 (1.6 ns at 5 MS/s), which caps the time step
-.tran {tper/125} {7.5*tper}
+.tran {tper/125} {9.5*tper}
 .save v(outp) v(outm) v(hi) v(lo) v(diff)
 
 .control
@@ -35,8 +36,8 @@ let points = length(time)
 * values between time points are interpolated from the vectors, because meas would print each one
 let r2 = v(outp) - v(outm)
 let worst = 0
-let k = 1
-while k lt 7
+let k = 3
+while k lt 9
   let tin = k*tper + tper/2
   let next = floor(mean(time lt tin)*points + 0.5)
   let share = (tin - time[next - 1])/(time[next] - time[next - 1])
@@ -66,7 +67,7 @@ while k lt 7
 end
 
 * largest r2 from the first sample on, transitions included
-let tstart = 1.5*tper
+let tstart = 3.5*tper
 let late = time ge tstart
 let peak = vecmax(abs(r2)*late)
 echo "error_mv = $&worst"

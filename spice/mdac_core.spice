@@ -4,12 +4,12 @@
 xota vdd vss sump sumn outp outm cmc vbn vbcn vbcp vbp ota
 xcaps botp botm sumn sump fbp fbm vss mdac_caps
 xcmfb vdd vss outp outm cmc vcm vbcm p1 p1b p2 p2b cmfb
-xgates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2 p2b mdac_gates
+xgates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2 mdac_gates
 .ends mdac_core
 
 * the phi1a gates, apart so that the loop bench can open the stage around them
 * same gates as the S/H core: cs + cf is 1.5 pF a side there and here
-.subckt mdac_gates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2 p2b
+.subckt mdac_gates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2
 
 * unity-feedback gates
 * lvt transmission gates: 1.5 kohm at 0.9 V at ss, 0 C, 1.62 V, against 3 kohm allowed
@@ -26,14 +26,38 @@ xinp_p fbp p1ab botp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48
 xinm_n fbm p1a botm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xinm_p fbm p1ab botm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* cf bottom plate to the output in hold, with the reference gates
-* joined at the fall of phi1a instead, the output would follow r1 until the references close, and
-* r1 of 0.6 V put 0.63 V on the output; the ota runs open for the 10 ns between the phases
+* cf bottom plate to the output from the rise of p2 to the rise of p1a
+* joined at the fall of phi1a, the output would follow r1 until the references close, and r1 of 0.6 V
+* put 0.63 V on the output; opened with p2, the ota ran open in the 6 ns before p1a and the kick of the
+* reference gates took the output to 1.05 V. A latch set by p2 and reset by p1a keeps the loop shut
+* through that gap.
 * in the hold loop, so kept near 1 kohm at the ends of the residue swing
-xopp_n fbp p2 outp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xopp_p fbp p2b outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xopm_n fbm p2 outm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xopm_p fbm p2b outm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xopp_n fbp cf_out outp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopp_p fbp cf_outb outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xopm_n fbm cf_out outm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xopm_p fbm cf_outb outm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* nor latch, set by p2 and reset by p1a
+* minimum devices: it loads p1a and p2 with about 2 fF each
+xset_n1 plate_open p2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xset_n2 plate_open plate_shut vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xset_p1 setmid p2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xset_p2 plate_open plate_shut setmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclr_n1 plate_shut p1a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclr_n2 plate_shut plate_open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclr_p1 clrmid p1a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclr_p2 plate_shut plate_open clrmid vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* gate drivers: cf_out follows plate_shut and cf_outb plate_open, each through two inverters
+* the last stages drive about 25 fF of nmos and 90 fF of pmos gates within 0.2 ns
+xdrv_n1 out_n1 plate_shut vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_p1 out_n1 plate_shut vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_n2 cf_out out_n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_p2 cf_out out_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_n3 out_p1 plate_open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xdrv_p3 out_p1 plate_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv_n4 cf_outb out_p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdrv_p4 cf_outb out_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire load estimates, from the drawn S/H core's outputs and plates
 cwoutp outp vss 15f
