@@ -2,9 +2,9 @@
 set sizes {
     input      {w 16  l 0.5  units 4}
     tail       {w 4   l 1    units 2}
-    diode      {w 2   l 1    units 4}
-    cross      {w 1   l 1    units 2}
-    latch_tail {w 2   l 0.15}
+    diode      {w 4   l 1    units 4}
+    cross      {w 2   l 1    units 2}
+    latch_tail {w 4   l 0.15 units 2}
     latch_in   {w 2   l 0.3}
     regen      {w 1   l 0.15}
     reset      {w 0.5 l 0.15}
@@ -29,7 +29,7 @@ set tracks {
     preamp {pap 0 pam 1 tail 2 inm 3 inp 4 vbn 5}
     latch  {pap 0 pam 0 latch_tail 1 o1 2 x1 3 x2 3 set 3 reset 3 o2 4 d 5 db 6 clkb 7}
 }
-set vdd_y 1.4
+set vdd_y 1.65
 set ring_x 20.4
 set ring_bottom -10.0
 set ring_top 12.5
@@ -135,19 +135,20 @@ for {set k 0} {$k < $count} {incr k} {
         [dict get $loads [lindex $load_order $k]] [dict get $pair [lindex $pair_order $k]]
 }
 
-# latch and set-reset latch, mirrored about the axis except for the latch tail
+# latch and set-reset latch, mirrored about the axis with the latch tail's two units on it
 set regen_n [list nfet_01v8 [size regen w] [size regen l]]
 set regen_p [list pfet_01v8 [size regen w] [size regen l]]
 set reset_p [list pfet_01v8 [size reset w] [size reset l]]
 set nand_p [list pfet_01v8 [size nand w] [size nand l]]
 set nand_n [list nfet_01v8 [size nand w] [size nand l]]
+set latch_tail [list nfet_01v8 [unit_width latch_tail] [size latch_tail l]]
 set latch_columns [list \
     [concat $nand_p {db vdd d}] [concat $nand_n {db set d}] \
     [concat $nand_p {o1 vdd d}] [concat $nand_n {o1 set vss}] \
     [concat $reset_p {clkb vdd x1}] [list nfet_01v8 [size latch_in w] [size latch_in l] pap latch_tail x1] \
     [concat $regen_p {o2 vdd o1}] [concat $regen_n {o2 x1 o1}] \
-    [concat $reset_p {clkb vdd o1}] [list nfet_01v8 [size latch_tail w] [size latch_tail l] clkb latch_tail vss] \
-    [concat $reset_p {clkb vdd o2}] {} \
+    [concat $reset_p {clkb vdd o1}] [concat $latch_tail {clkb latch_tail vss}] \
+    [concat $reset_p {clkb vdd o2}] [concat $latch_tail {clkb latch_tail vss}] \
     [concat $regen_p {o1 vdd o2}] [concat $regen_n {o1 x2 o2}] \
     [concat $reset_p {clkb vdd x2}] [list nfet_01v8 [size latch_in w] [size latch_in l] pam latch_tail x2] \
     [concat $nand_p {o2 vdd db}] [concat $nand_n {o2 reset vss}] \

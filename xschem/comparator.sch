@@ -19,50 +19,50 @@ C {lab_pin.sym} 20 270 0 1 {name=l1 lab=pam}
 C {lab_pin.sym} -20 300 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 330 0 1 {name=l3 lab=tail}
 C {lab_pin.sym} 20 300 0 1 {name=l4 lab=vss}
-T {input pair, 8 um2 each for about 2.5 mv sigma} 70 290 0 0 0.2 0.2 {}
+T {input pair, 8 um2 each, about 1.9 mv of the offset sigma} 70 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=l5 lab=pap}
 C {lab_pin.sym} 280 300 0 0 {name=l6 lab=inm}
 C {lab_pin.sym} 320 330 0 1 {name=l7 lab=tail}
 C {lab_pin.sym} 320 300 0 1 {name=l8 lab=vss}
-T {input pair, 8 um2 each for about 2.5 mv sigma} 370 290 0 0 0.2 0.2 {}
+T {input pair, 8 um2 each, about 1.9 mv of the offset sigma} 370 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 150 450 0 0 {name=M3 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 420 0 1 {name=l9 lab=tail}
 C {lab_pin.sym} 130 450 0 0 {name=l10 lab=vbn}
 C {lab_pin.sym} 170 480 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 170 450 0 1 {name=l12 lab=vss}
 T {one bias unit, 10 ua tail} 220 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M4 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l13 lab=pam}
 C {lab_pin.sym} -20 0 0 0 {name=l14 lab=pam}
 C {lab_pin.sym} 20 -30 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 0 0 1 {name=l16 lab=vdd}
-T {lvt diode load keeps the latch gates near 1.1 v} 70 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt diode load, 4 um wide so that the latch gates sit near 1.2 v and drive the latch hard} 70 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M5 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 30 0 1 {name=l17 lab=pap}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=pap}
 C {lab_pin.sym} 320 -30 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 320 0 0 1 {name=l20 lab=vdd}
-T {lvt diode load keeps the latch gates near 1.1 v} 370 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=M6 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt diode load, 4 um wide so that the latch gates sit near 1.2 v and drive the latch hard} 370 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=M6 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 180 0 1 {name=l21 lab=pam}
 C {lab_pin.sym} -20 150 0 0 {name=l22 lab=pap}
 C {lab_pin.sym} 20 120 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 20 150 0 1 {name=l24 lab=vdd}
-T {cross-coupled at half the diode width, gain about 8 without hysteresis} 70 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 150 0 0 {name=M7 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {cross-coupled at half the diode width, gain about 6 without hysteresis} 70 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 150 0 0 {name=M7 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 180 0 1 {name=l25 lab=pap}
 C {lab_pin.sym} 280 150 0 0 {name=l26 lab=pam}
 C {lab_pin.sym} 320 120 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 320 150 0 1 {name=l28 lab=vdd}
-T {cross-coupled at half the diode width, gain about 8 without hysteresis} 370 140 0 0 0.2 0.2 {}
+T {cross-coupled at half the diode width, gain about 6 without hysteresis} 370 140 0 0 0.2 0.2 {}
 T {dynamic latch, reset while clkb is low} 760 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l29 lab=latch_tail}
 C {lab_pin.sym} 880 600 0 0 {name=l30 lab=clkb}
 C {lab_pin.sym} 920 630 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l32 lab=vss}
-T {latch tail, minimum length for a fast start} 970 590 0 0 0.2 0.2 {}
+T {latch tail, 4 um and minimum length for a fast start} 970 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M9 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 420 0 1 {name=l33 lab=x1}
 C {lab_pin.sym} 780 450 0 0 {name=l34 lab=pap}

@@ -80,12 +80,12 @@ C {lab_pin.sym} 320 150 0 1 {name=l40 lab=vdd}
 T {cross-coupled at half the diode width, gain about 4 without hysteresis} 370 140 0 0 0.2 0.2 {}
 T {m8 to m26 are the comparator's latches, kept alike} 760 -290 0 0 0.2 0.2 {}
 T {dynamic latch, reset while clkb is low} 760 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 600 0 0 {name=M8 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 570 0 1 {name=l41 lab=latch_tail}
 C {lab_pin.sym} 880 600 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} 920 630 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 920 600 0 1 {name=l44 lab=vss}
-T {latch tail, minimum length for a fast start} 970 590 0 0 0.2 0.2 {}
+T {latch tail, 4 um and minimum length for a fast start, as in the comparator} 970 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=M9 L=0.3 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 420 0 1 {name=l45 lab=x1}
 C {lab_pin.sym} 780 450 0 0 {name=l46 lab=pap}
