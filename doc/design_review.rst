@@ -7,7 +7,9 @@ or row that now covers it. Findings R1 to R13 come from the first review. S1 and
 reading of the plan, in which nothing was simulated. F1 to F10 come from a review of the first cut on the
 schematic and from a fresh reading of the changed plan. L3 to L6 come from a reading of the plan for the
 whole stage drawn as one cell; the two findings of that reading on the modes of the bench current enter
-the table with the modes.
+the table with the modes. M1 to M8 come from a reading of the plan for the second stage and the
+correction logic, with the locked limits, the `ota` bench and its records, in which nothing was
+simulated.
 
 .. list-table::
    :header-rows: 1
@@ -251,3 +253,62 @@ the table with the modes.
        pin to the right, the switch row and the comparator on the rail that rises up the left side.
        The two meet only at the pin. vss is one net.
      - LVS of each block's configuration and of ``signoff/stage.toml``.
+   * - M1
+     - A threshold of the second stage 50 mV off puts r2 at 0.60 V, and 0.64 V with the preamplifier's
+       offset, where the OTA's input error grows fast, so the two-stage row fails while the logic's
+       bench, on ideal stages, passes.
+     - serious
+     - Each threshold within 30 mV of its target, systematic error plus 3 sigma: the differential-
+       difference preamplifier pairs inp with thp and inm with thm, so both pairs sit balanced at the
+       threshold (failure note "Threshold preamplifier pairs switched at the threshold"); a peak-output row for the second stage.
+     - ``threshold`` (rows threshold_error_hi and threshold_error_lo, 30 samples at tt;
+       threshold_systematic_hi and threshold_systematic_lo at every corner), ``mdac_step`` (row
+       mdac_swing), ``pipeline`` with points on both sides of each threshold.
+   * - M2
+     - With the summing nodes at vcm while sampling, the second stage's OTA offset reaches the input as
+       about 1.25 Vos, near 0.75 mV sigma, and no mismatch run judged the second stage.
+     - serious
+     - The second stage samples with its OTA in unity feedback through gates on its phi1a, so CS and CF
+       store the offset; row mdac_sample_pm holds that loop's margin.
+     - ``mdac_step`` (row mdac_mismatch, 20 samples at tt), ``mdac_loop`` (row mdac_sample_pm), and
+       ``make mdac-offset``, a ``pipeline`` run at tt with 5 mV planted at the OTA's input
+       (tests/cases/mdac_ota_offset.patch), in the README.
+   * - M3
+     - The reset test left the digits unknown after reset, so correct logic failed it, and logic that
+       passed did so only because an ``if`` on X takes its else branch in Icarus.
+     - serious
+     - The digits are unknown only while ``rst_n`` is low and take fixed-seed values from the first
+       capture after its release; unknown output bits are counted at every edge with ``$isunknown``,
+       and the first codes after release must be the cleared value. The sum is arithmetic, so an unknown
+       digit makes the code unknown (failure note "Correction logic hiding unknown digits").
+     - ``correction_reset`` (row correction_reset), and the planted fault correction_missing_reset.
+   * - M4
+     - No bench ran the correction on the transistors' digits, so ``lo`` taken from the latch's
+       complementary output would have left every code 256 low over half the range with every row met.
+     - serious
+     - ``pipeline`` runs rtl/correction.sv in the same ngspice simulation through d_cosim and Icarus,
+       on the S/H's D1 and the second stage's hi and lo through bridges of 100 ps, with stages 3 to 10
+       made on the bench side from r2 (benches/pipeline_tail.spice).
+     - ``pipeline`` (row pipeline_codes at every corner).
+   * - M5
+     - About 219 new periods of two and three stages would take CI from about 20 to 40 minutes.
+     - serious
+     - The decks of signoff/mdac.toml print at T/125; the mismatch run and the start-up run on the
+       second stage alone.
+     - The time of ``.ci/run`` and of one ``pipeline`` run at ss_hot, in the README.
+   * - M6
+     - benches/ota.sp printed static_error_mv as half of the closed-loop error.
+     - minor
+     - The bench prints e/0.47. A linear OTA of gain 1,000 must read 1.064 mV.
+     - tests/test_ota_bench.py; rows ota_static and ota_static_fast_hot.
+   * - M7
+     - A threshold ladder of 100 kohm shortens the DAC step by 1 mV through the bench's 50 ohm.
+     - minor
+     - The ladder is eight res_high_po units, 1.20 Mohm at tt and 1.05 Mohm at ff_cold, so it draws
+       at most 0.96 uA (0.048 mV at the input). Its noise was checked in ``.noise`` against 4kT R.
+     - ``pipeline``.
+   * - M8
+     - The flash at the end has no redundancy, so an offset drawn on it makes correct logic fail.
+     - minor
+     - No offset is drawn on the flash in the ``correction`` bench.
+     - ``correction`` (row correction).

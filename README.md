@@ -1,14 +1,53 @@
 # tayres
 
-tayres is a fully differential mixed-mode sample-and-hold for the first stage of a 10-bit, 5 MS/s
-pipelined ADC in SKY130 (sky130A), drawn at transistor level as one cell that a converter can place.
-While sampling, the OTA sits in unity feedback and CS charges to the input less the OTA offset, with
-the output-side plate of CF held at vcm so that CF stores the offset too. At the early falling edge of
-phi1a a comparator fed from the sampling switches decides one bit. In hold the bottom plates of CS go
-to refp or refm by that bit, so the output is Vin - Vref/2 or Vin + Vref/2 and the OTA swings only half
-of the 2 Vpp input range. The IP has no logic, so there is no logic bench or flow. A Python model of
-the stage's errors and noise, with its parameters from block benches at each corner, gives the SNDR
-behind an ideal quantizer. The datasheet is doc/datasheet.rst.
+tayres is the front end of a 10-bit, 5 MS/s pipelined ADC in SKY130 (sky130A): a fully differential
+mixed-mode sample-and-hold, `tayres`, a 1.5-bit second stage, `mdac`, and the digital error correction
+of the whole pipeline, `correction`. The converter digitizes the output-voltage error of a digitally
+controlled buck controller, so the front end is held to its input-referred error and noise.
+
+The sample-and-hold samples with its OTA in unity feedback, so CS and CF store the OTA's offset, and a
+comparator fed from the sampling switches decides D1 at the early falling edge of phi1a. In hold the
+bottom plates of CS go to +Vref/2 or -Vref/2 by D1, so its residue r1 = Vin -/+ 0.5 V swings only half
+of the 2 Vpp input range. It is drawn at transistor level as one cell that a converter can place.
+
+`mdac` samples r1 while the S/H holds, again with its OTA in unity feedback through gates on its early
+phase, on CS and CF of 0.75 pF each. Two comparators decide at that phase's fall whether r1 lies above
++0.25 V (`hi`) and above -0.25 V (`lo`), each a differential-difference preamplifier with the S/H's
+latch, against levels from a ladder of 1.2 Mohm between `ref2p` (1.4 V) and `ref2m` (0.4 V). In hold CF
+closes the loop and the CS plates go to `ref2p`, vcm or `ref2m`, so r2 = 2 r1 - d2 x 1 V with
+d2 = +1, 0 or -1. It reuses the S/H's OTA, CMFB, bias generator, clock buffers and input switches
+unchanged, and stays on its schematic for now.
+
+`correction` is synthesisable SystemVerilog. It takes D1 and the odd stages' digits on the rising
+edge of `clk` and the even stages' on the falling edge, delays each stage's digits in shift registers
+so that the digits of one sample meet, and adds them as code = 512 + 256 (2 D1 - 1) + sum of
+2^(10 - k) d_k for stages k = 2 to 10, clamped to 0 to 1023. D1 and d2 carry the same weight, so an
+error of either stage's comparators up to the redundancy's limit leaves the code exact. The stages
+after `mdac` are not built: the benches stand in for them on the bench side. A Python model of the
+S/H's errors and noise, with its parameters from block benches at each corner, gives its SNDR behind
+an ideal quantizer. The datasheet is doc/datasheet.rst.
+
+```
+            tayres (drawn)               mdac (schematic)               stages 3 to 10
+ inp --50--+-> bootstrap -> CS/CF --+     +-> bootstrap -> CS/CF --+     (bench side, ideal:
+ inm --50--+   OTA, CMFB            |     |   OTA, CMFB            |      track and hold on
+           |   comparator -> d      +-r1--+   threshold -> hi, lo  +-r2--> phi1a or phi2a,
+           |   refsw: refp/refm by d      |   dacsw: ref2p, vcm    |      thresholds at
+           |   samples on phi1            |   or ref2m by hi, lo   |      +/-0.25 V)
+           |   holds on phi2              |   samples on phi2      |          |
+           |                              |   holds on phi1        |          |
+           +--------------- d ------------+--------- hi, lo -------+---- hi3..lo10
+                            |                         |                      |
+                            v                         v                      v
+      +-----------------------------------------------------------------------------------+
+      | correction: D1 and odd stages on clk rising (3T/4), even stages on clk falling      |
+      | (T/4); shift registers align one sample's digits; weighted sum clamped to 0..1023  |
+      +-----------------------------------------------------------------------------------+
+                                              |
+                                              v  code[9:0], loaded 5 clk periods after D1
+```
+
+## The sample-and-hold
 
 The block diagram is the floorplan of the drawn stage, `tayres`, 189.2 x 356.0 um (layout/tayres.tcl;
 picture in doc/stage_layout.png), with the signal running from the top edge to the bottom one:
