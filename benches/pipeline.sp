@@ -133,7 +133,7 @@ while k lt 15
   * that is not at 0 or 1 V is unknown and counts as 1024 codes
   let tcode = (k + 6)*tper + tper/4
   let next = floor(mean(time lt tcode)*points + 0.5)
-  let vcode = code[next]
+  let vcode = floor(code[next] + 0.5)
   let ideal = 512 + ceil(vin*512 - 0.5)
   if ideal lt 0
     let ideal = 0

@@ -225,6 +225,66 @@ Settling
    extracted), from ``signoff sim signoff/tayres.toml step --samples 0``. The error at the end of the hold
    is mostly the OTA's static error and the capacitors' ratio. Plot by ``doc/plots.py``.
 
+Second stage and correction
+---------------------------
+
+``mdac`` is the 1.5-bit second stage. It samples the S/H's residue r1 while the S/H holds, with its OTA
+in unity feedback through gates on its early phase, so CS and CF (0.75 pF each, three MIM units of
+250 fF) store the OTA's offset. As the early phase falls two comparators decide on r1 at the bottom
+plates, against +0.25 V (``hi``) and -0.25 V (``lo``). In hold CF's bottom plate joins the output
+and CS's goes to ``ref2p``, vcm or ``ref2m``, so the held output is r2 = 2 r1 - d2 x 1 V. A NOR latch
+set by the hold phase and reset by the early phase keeps CF on the output from the start of the hold
+until the OTA is back in unity feedback, so the OTA never runs open (failure note "Second stage's
+output during the gaps between its phases"). The OTA, CMFB, bias generator, clock buffers and input
+switches are the S/H's. Each comparator is a differential-difference preamplifier whose two pairs
+compare inp with thp and inm with thm, so both sit balanced at the threshold, followed by the S/H's
+dynamic latch and set-reset latch. The thresholds come from eight res_high_po units of 0.35 x 150 um
+between the references, 1.20 Mohm at tt, which draw under 1 uA through the references' 50 ohm.
+
+=========================== ========= ==================================================================
+Port of ``mdac``            Direction Function
+=========================== ========= ==================================================================
+``inp``, ``inm``            in        r1 from the S/H
+``outp``, ``outm``          out       r2, plus or minus 0.5 V nominal, loaded by a copy of the stage
+``hi``, ``lo``              out       r1 above +0.25 V, r1 above -0.25 V; valid from 3 ns after the
+                                      early phase falls until it rises again
+``phi1``, ``phi1a``,        in        its own sampling, early and hold phases, driven with the
+``phi2``                              system's phi2, phi2a and phi1
+``ref2p``, ``ref2m``        in        1.4 V and 0.4 V, through 50 ohm
+``vcm``                     in        0.9 V, through 50 ohm
+``ibias``                   in        its own bias generator's reference, as for the S/H
+``vdd``, ``vss``            supply
+=========================== ========= ==================================================================
+
+``correction`` (rtl/correction.sv) is synthesisable SystemVerilog, 136 cells after Yosys's generic
+synthesis, 70 of them flip-flops with an asynchronous clear. The number of 1.5-bit stages is the
+parameter ``STAGES`` (8, stages 2 to 9, with stage 10 as the flash).
+
+=========================== ========= ==================================================================
+Port of ``correction``      Direction Function
+=========================== ========= ==================================================================
+``clk``                     in        the sample rate, rising at 3T/4 (middle of the S/H's hold) and
+                                      falling at T/4 (middle of the second stage's hold)
+``rst_n``                   in        asynchronous clear of every register, active low
+``d1``                      in        the S/H's bit, taken on the rising edge
+``hi[8:0]``, ``lo[8:0]``    in        index i holds stage i + 2; odd stages on the rising edge, even
+                                      stages (the second stage among them) on the falling edge
+``code[9:0]``               out       code = 512 + 256 (2 D1 - 1) + sum of 2^(10 - k) d_k, clamped to 0
+                                      to 1023, with d_k = +1 if hi, else 0 if lo, else -1; loaded on the
+                                      rising edge 5 periods after the one that takes the sample's D1, and
+                                      0 for the first 5 periods after reset
+=========================== ========= ==================================================================
+
+The rows of the two stages and the logic are in the results table above (Run ``mdac``). ``pipeline``
+runs the S/H with every block extracted and its wires from the stage's extraction, ``mdac`` as its
+load, a copy of ``mdac`` as that one's load, and the correction logic in Icarus through ngspice's
+d_cosim on the transistors' D1, ``hi`` and ``lo``, over a staircase that crosses both ends of the
+range, D1's change and both sides of each threshold. Stages 3 to 10 are ideal track-and-holds on the
+bench side. Its error is the two-stage estimate (2 D1 - 1) 0.5 V + d2 0.5 V + r2/2 against the held
+input, and its code error the largest distance of a code from the ideal code of the held input. Every
+deck of the second stage prints at T/125. The second stage is not drawn yet, and there is no model of
+the two stages, no flow for the logic and no agreement row yet (signoff/pending).
+
 Layout
 ------
 

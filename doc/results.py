@@ -14,6 +14,10 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 WHOLE = "stage of extracted blocks, wires from the stage's extraction"
 OPENED = "core schematic with its extraction's capacitance, other blocks extracted, stage wires"
 MODEL = "model, parameters from block benches on extracted blocks"
+TWO_STAGES = "S/H of extracted blocks with stage wires; second stage schematic with extracted input switches, clock buffers and bias"
+SECOND = "second stage schematic with extracted input switches, clock buffers and bias"
+SECOND_OPENED = "second stage opened, schematic with extracted input switches, clock buffers and bias"
+THRESHOLD = "threshold schematic, clock buffers and bias extracted"
 SOURCES = {
     "tayres": {
         "function_typ": WHOLE, "function": WHOLE, "settle": WHOLE, "settle_mismatch": WHOLE,
@@ -34,6 +38,17 @@ SOURCES = {
     "comparator": {"decision_corners": "extracted comparator and clock buffers"},
     "clkbuf": {"clock_lead_rise": "extracted clock buffers"},
     "bias": {"bias_startup": "extracted bias generator"},
+    "mdac": {
+        "pipeline_function_typ": TWO_STAGES, "pipeline_function": TWO_STAGES,
+        "pipeline_codes": TWO_STAGES + "; correction RTL in Icarus through d_cosim",
+        "mdac_mismatch": SECOND, "mdac_swing": SECOND, "mdac_startup": SECOND,
+        "mdac_hold_pm": SECOND_OPENED, "mdac_cmfb_pm": SECOND_OPENED, "mdac_sample_pm": SECOND_OPENED,
+        "threshold_error_hi": THRESHOLD, "threshold_error_lo": THRESHOLD,
+        "threshold_systematic_hi": THRESHOLD, "threshold_systematic_lo": THRESHOLD,
+        "dacsw_ron_refhi": "dacsw schematic", "dacsw_ron_reflo": "dacsw schematic",
+        "dacsw_ron_vcm": "dacsw schematic", "dacsw_overlap": "dacsw schematic", "dacsw_select": "dacsw schematic",
+        "correction": "correction RTL in Icarus", "correction_reset": "correction RTL in Icarus",
+    },
 }
 
 
