@@ -5,18 +5,19 @@ xota vdd vss sump sumn outp outm cmc vbn vbcn vbcp vbp ota
 xcaps botp botm sumn sump fbp fbm vss mdac_caps
 xcmfb vdd vss outp outm cmc vcm vbcm p1 p1b p2 p2b cmfb
 xgates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2 mdac_gates
+
 .ends mdac_core
 
-* the phi1a gates, apart so that the loop bench can open the stage around them
-* same gates as the S/H core: cs + cf is 1.5 pF a side there and here
+* the gates and the compensation, apart so that the loop bench can open the stage around them
 .subckt mdac_gates vdd vss sump sumn outp outm botp botm fbp fbm p1a p1ab p2
 
 * unity-feedback gates
-* lvt transmission gates: 1.5 kohm at 0.9 V at ss, 0 C, 1.62 V, against 3 kohm allowed
-xunp_n sumn p1a outp vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xunp_p sumn p1ab outp vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xunm_n sump p1a outm vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xunm_p sump p1ab outm vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* lvt transmission gates at twice the S/H's width, about 0.75 kohm at 0.9 V at ss, 0 C, 1.62 V: the
+* summing node's 1.6 pF behind them is the sampling loop's second pole, which must sit near 130 MHz
+xunp_n sumn p1a outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xunp_p sumn p1ab outp vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xunm_n sump p1a outm vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xunm_p sump p1ab outm vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * cf bottom plate on the input while sampling
 * opens with the unity-feedback gates, so cs and cf freeze their charge at one edge
@@ -58,6 +59,13 @@ xdrv_n3 out_p1 plate_open vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 
 xdrv_p3 out_p1 plate_open vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdrv_n4 cf_outb out_p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdrv_p4 cf_outb out_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sampling-loop compensation, two units across the outputs so that the cmfb loop does not see them
+* the summing nodes carry half the S/H's capacitance, so without them the sampling loop crossed near
+* 180 MHz, past the gates' pole, with 49 degrees at ss_cold; they cost the hold loop a third of its
+* bandwidth, 28 MHz at ss_hot
+xcomp1 outp outm sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
+xcomp2 outm outp sky130_fd_pr__cap_mim_m3_1 W=11.03 L=11.03 MF=1 m=1
 
 * wire load estimates, from the drawn S/H core's outputs and plates
 cwoutp outp vss 15f

@@ -284,7 +284,7 @@ the datasheet's section on the layout.
 
 On a fresh machine with the tools below, from a clone:
 
-    make         # netlists the schematics, draws every block and the stage, runs the residue bench at typical
+    make         # netlists the schematics, draws every block and the stage, runs the pipeline bench at typical
     make test    # the project's tests, then signoff run on every configuration in signoff/, then the open items
 
 `make test` is what `.ci/run` calls. It makes a virtual environment in build/venv with numpy, scipy,
