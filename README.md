@@ -47,41 +47,60 @@ an ideal quantizer. The datasheet is doc/datasheet.rst.
                                               v  code[9:0], loaded 5 clk periods after D1
 ```
 
-## The sample-and-hold
-
-The block diagram is the floorplan of the drawn stage, `tayres`, 189.2 x 356.0 um (layout/tayres.tcl;
-picture in doc/stage_layout.png), with the signal running from the top edge to the bottom one:
-
-```
- top edge:  inp          refp refm  phi1 phi1a phi2   vcm                         inm
-          +------------------------------------------------------------------------------+
-          | [bootstrap]  [refsw]        [clkbuf]             [refsw]    [bootstrap]      |
-          |  inp->botp    botp to       phi1, phi1a, phi2    botm to    inm->botm        |
-          |  on p1        refp/refm     -> p1, p1a, p2       refp/refm  on p1            |
-          |               by d          and complements      by db      (mirrored)       |
-          |                            [comparator]                                      |
-          |                             botp - botm at p1a                               |
-      d <-+                             -> d, db to both refsw                           |
-          |  ===== botp bus (metal3) =====          ===== botm bus (metal3) =====        |
-          | trunks +----------------------- core -----------------------+ trunks         |
-          | p1a    | capacitor array, columns CSp CFp CSm CFm CFm CSm    | p1a           |
-          | p1ab   | CFp CSp, in a ring of dummies; top plates are the   | p1ab          |
-          | vcm    | summing nodes sumn and sump                         | vcm           |
-          | p1     | phi1a gates   OTA (telescopic cascode)  phi1a gates | p2            |
-          | p1b    |               and CMFB                              | p2b           |
-          |        +-----------------------------------------------------+               |
-    vdd ->+                          [bias]  ibias -> every bias voltage                 +<- vss
-          +------------------------------------------------------------------------------+
- bottom edge:         outp         ibias                          outm
-```
-
-`vdd` enters at one pin and splits there into two rails, one for the core and the bias generator and
-one for the switch row and the comparator. Nothing is drawn over the capacitor array or the OTA's input
-pair.
-
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone of commit c418dbf with an empty HOME
+### Two stages and the correction logic
+
+Every figure in this table comes from the `.ci/run` on a clean clone of commit 273da03 with an empty
+HOME on 8 cores (Run `mdac`: signoff/mdac.toml, which ends SIGNOFF OPEN, every failed item on the pending list). In `pipeline`, the S/H
+simulates every block as the layout extracted by Magic with its wires from the stage's extraction, as
+in `residue`; the second stage is on its schematic, with its own leaves (`mdac_caps`, `threshold`,
+`dacsw`), the OTA and the CMFB as netlisted from xschem and its input switches, clock buffers and bias
+generator extracted; `correction` runs in Icarus through ngspice's d_cosim. Each figure is the worst
+over tt, ss_hot, ss_cold and ff_cold unless the row names fewer corners.
+
+| Row | Limit | Worst value | Where | Source | Status |
+|---|---|---|---|---|---|
+| pipeline_function_typ: two-stage error referred to the input, (2 D1 - 1) 0.5 V + d2 0.5 V + r2/2 against the held input, over a 12-input staircase | at most 0.98 mV | 0.193 mV | tt | S/H extracted, second stage schematic | met |
+| pipeline_function: the same at every corner | at most 0.98 mV | 0.297 mV | ss_cold | S/H extracted, second stage schematic | met |
+| pipeline_codes: largest distance of a corrected code from the ideal code of the held input, the logic on the transistors' digits | at most 1 code | 0 codes | every corner | transistors and Icarus | met |
+| mdac_mismatch: the second stage alone, error referred to the input, mean + 3 sigma of 20 samples | at most 0.98 mV | 0.799 mV (mean 0.438, sigma 0.120) | tt | second stage schematic | met |
+| mdac_hold_pm: hold-loop phase margin | at least 60 deg | 89.5 deg | ff_cold | second stage schematic, opened | met |
+| mdac_sample_pm: sampling-loop phase margin (the project's row) | at least 60 deg | 66.9 deg | ss_cold | second stage schematic, opened | met |
+| mdac_cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 89.4 deg | ff_cold | second stage schematic, opened | met |
+| mdac_startup: error in the 20th hold after power-up | at most 0.98 mV | 0.367 mV | ss_hot | second stage schematic | met |
+| mdac_swing: largest r2, transitions included (the project's row) | at most 0.6 V | 0.568 V | ff_cold | second stage schematic | met |
+| threshold_error_hi, threshold_error_lo: each threshold against its target, mean and 3 sigma of 30 samples (the project's rows) | within +/-30 mV | hi -22.1 to +22.0 mV (mean -0.07, sigma 7.36), lo -22.8 to +18.7 mV (mean -2.04, sigma 6.91) | tt | threshold schematic | met |
+| threshold_systematic_hi, threshold_systematic_lo: the same without mismatch | within +/-30 mV | hi -0.68 mV, lo +0.68 mV | ff_cold | threshold schematic | met |
+| dacsw_ron_refhi, dacsw_ron_reflo, dacsw_ron_vcm: reference gates of the second stage | at most 300 ohm | 183, 183, 186 ohm | ss_hot, ss_cold | dacsw schematic | met |
+| dacsw_overlap, dacsw_select: gates on together, wrong selections | none | 0 ns, 0 | every corner | dacsw schematic | met |
+| correction: codes that differ from the ideal code over 4,090 digit vectors with comparator offsets up to the redundancy's limits | none | 0 of 4,090 | one run | RTL in Icarus | met |
+| correction_reset: output bits unknown at any edge, and set bits where the cleared code is due | none | 0 bits | one run | RTL in Icarus | met |
+| pipeline_agreement, flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast, flow_routing | | not built | | | pending |
+
+In the same `pipeline` runs r1's own error with the second stage as its load reaches 0.426 mV at ss_hot
+and the second stage draws 0.652 mW from its supply at tt (0.583 to 0.716 mW over the corners). One
+`pipeline` run at ss_hot took 36 minutes (2,183 s) in that CI run, which ran both large configurations
+on every core at once.
+
+Runs outside CI for the second stage, each with `signoff sim` on a copy of the tree:
+
+- `make mdac-offset` plants 5 mV at the positive input of the second stage's OTA
+  (tests/cases/mdac_ota_offset.patch) and runs `pipeline` at tt. On the circuit of commit 273da03 it moved the
+  two-stage error of each sample by at most 0.134 mV against the run of commit 273da03 in CI
+  (0.053 to 0.186 mV at vin = -0.02 V, 0.190 to 0.064 mV at -0.7 V), about 3% of the offset, where an
+  offset left in would move it by about 125%. CS and CF store the offset, as the design review's
+  finding M2 asks.
+- The print step of T/125 was checked against T/250 with `pipeline` at ss_hot on the design before
+  the sampling-loop compensation of the second stage, against the T/125 run of an earlier whole run
+  of signoff/mdac.toml whose comparator latches were one resize behind: the two-stage error of each
+  sample moved by at most 0.0024 mV (0.2580 against 0.2556 mV at vin = -0.99 V), against the 0.02 mV
+  allowed. A repeat on the final design was started and stopped unfinished to keep the machine free
+  for CI, so the check stands on that earlier circuit only.
+
+### The sample-and-hold
+
+Unless a row says otherwise, every figure below comes from one `.ci/run` on a clean clone of commit c418dbf with an empty HOME
 on 8 cores, which runs `signoff run` on each configuration in signoff/ (the Run column names it):
 
 - `tayres`: signoff/tayres.toml, the whole stage at every corner, and the model. Every whole-stage
@@ -119,7 +138,7 @@ PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 | sample_pm: sampling-loop phase margin | at least 60 deg | 75.4 deg | ss_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
 | (3) cmfb_pm: CMFB phase margin, worse phase | at least 50 deg | 91.9 deg | ff_cold | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
 | (4) noise: input-referred, the stage's own devices, .noise estimate with sampled kT/C | at most 0.3 mV | 0.251 mV | tt temp=100 | core schematic with its extraction's capacitance, other blocks extracted | `tayres` | met |
-| (5) offset: comparator offset sigma, 30 samples | at most 8 mV | 4.34 mV | tt | comparator and clock buffers extracted | `tayres` | met |
+| (5) offset: comparator offset sigma, 30 samples (the run of commit 273da03, after the repair) | at most 8 mV | 3.24 mV | tt | comparator and clock buffers extracted | `tayres` | met |
 | (6) power: supply power of the stage | at most 0.8 mW | 0.667 mW | tt | every block extracted, stage wires | `tayres` | met |
 | (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.98 dB | ss_cold | model, parameters from block benches | `tayres` | met |
 | agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.051 mV | tt | model against the stage of extracted blocks | `tayres` | met |
@@ -139,12 +158,12 @@ Rows of the project's own, from the same runs:
 | boot_flat: its variation over that range | at most 20% | 12.8 % | ss_hot | extracted bootstrap | `tayres` |
 | refsw_ron: reference switch at 1.15 V | at most 300 ohm | 197 ohm | ss_hot | extracted refsw | `refsw`, `tayres` |
 | refsw_ron_low: the same at 0.65 V | at most 300 ohm | 206 ohm | ss_hot | extracted refsw | `tayres` |
-| ota_static: OTA static error at a 0.5 V residue | at most 0.40 mV | 0.145 mV | ss_hot | schematic of the OTA | `tayres` |
-| ota_static_fast_hot: the same at ff, 1.62 V, 100 C | at most 0.40 mV | 0.161 mV | ff, 1.62 V, 100 C | schematic of the OTA | `tayres` |
+| ota_static: OTA static error at a 0.5 V residue, e/beta (the run of commit 273da03; earlier runs printed half of it) | at most 0.40 mV | 0.290 mV | ss_hot | schematic of the OTA | `tayres` |
+| ota_static_fast_hot: the same at ff, 1.62 V, 100 C (the run of commit 273da03) | at most 0.40 mV | 0.323 mV | ff, 1.62 V, 100 C | schematic of the OTA | `tayres` |
 | clock_lead_rise: phi1a ahead of phi1, rising | at least 1 ns | 2.08 ns | ff_cold | extracted clock buffers with the stage's clock loads | `clkbuf`, `tayres` |
 | clock_lead_fall: the same, falling | at least 1 ns | 2.07 ns | ff_cold | extracted clock buffers with the stage's clock loads | `tayres` |
 | decision: comparator decision for 1 mV past its offset, 2 mismatch samples | at most 3 ns | 1.04 ns | tt sample 1 | extracted comparator and clock buffers | `tayres` |
-| decision_corners: the same without mismatch | at most 3 ns | 2.92 ns | ss_cold | extracted comparator and clock buffers | `comparator`, `tayres` |
+| decision_corners: the same without mismatch (the run of commit 273da03, after the repair) | at most 3 ns | 1.93 ns | ss_cold | extracted comparator and clock buffers | `comparator`, `tayres` |
 | bias_startup: every bias current against its final value 1 us after vdd has risen in 1 us | within 5% | 0.011 % | ss_hot | extracted bias generator | `bias` |
 | clock_load_p1a: the stage's load on the p1a buffer, charge of an edge over the supply | at most 245 fF (the block benches' load) | 221 fF | ss_hot | every block extracted, stage wires | `tayres` |
 | clock_load_p1ab: the stage's load on the p1ab buffer, charge of an edge over the supply | at most 280 fF (the block benches' load) | 256 fF | ss_hot | every block extracted, stage wires | `tayres` |
@@ -164,14 +183,17 @@ figure is an estimate from `.noise` in each frozen phase, because ngspice has no
 analysis. The frozen operating point sits 2.1 mV from vcm (row noise_cm; failure note "Common
 mode of the frozen noise operating point").
 
-Thin margins and figures that moved when the blocks were drawn, from the same run: decision_corners
-is 2.92 ns at ss_cold against 3 ns (1.77 ns with the comparator on the schematic and the stage's old
-clock loads); the comparator's offset sigma is 4.34 mV against 8 mV, 3.24 mV with the comparator on
-the schematic, and the cause of the rise was not separated; the bias generator draws 50 uA with its
-reference, against the 40 uA that the plan's table of blocks sets for it (row 6 is met at 0.667 mW).
+The comparator was repaired after that run. Its decision had slowed from 1.77 ns on the schematic to
+2.92 ns drawn at ss_cold, because the latch's own wiring was charged by a latch pair with little
+overdrive; wider preamplifier loads and latch tail bring it to 1.93 ns in the run of commit 273da03
+(failure note "Decision time of the drawn comparator"). The rise of its offset sigma from 3.24 to
+4.34 mV was separated by simulation as sampling spread of 20 draws, not the drawing, which adds about
+2% (failure note "Comparator offset after drawing"); the run of commit 273da03 reads 3.24 mV. The
+bias generator draws 50 uA with its reference, against the 40 uA that the plan's table of blocks sets
+for it (row 6 is met at 0.667 mW).
 
-signoff/pending lists no open item: every row of the specification is met, with every block drawn and
-extracted. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+For the S/H, signoff/pending lists no open item: every row of the specification is met, with every block drawn and
+extracted. The second stage's open items are listed above. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (doc/crossings.rst, made on commit 7cd8aed, with every block extracted and the
 earlier print step of T/500): settle is met at all four (0.578 mV at worst, fast devices at 100 C and
 1.62 V), while the 10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V
@@ -185,6 +207,40 @@ Planted faults, each a patch that signoff applies to a copy, each caught in the 
 | bias_cascode_tail_short | tests/faults/bias_cascode_tail_short.patch | the long device under the NMOS cascode bias diode 3 um long instead of 7 um, which takes about 20 dB off the OTA's gain | sndr_static missed at every corner, 51.1 to 56.1 dB (`tayres`) |
 | core_cf_column_on_sump | tests/faults/core_cf_column_on_sump.patch | one CF column of the array on the other summing node | LVS of the core (`core`) |
 | stage_refsw_select_copied | tests/faults/stage_refsw_select_copied.patch | the inm side's reference switch wired as a copy of the inp side's, so both bottom plates take the same reference | LVS of the stage (`stage`) |
+| correction_mdac_weight_128 | tests/faults/correction_mdac_weight_128.patch | the second stage's digit weighted 128 codes instead of 256 in rtl/correction.sv | correction, 1,474 failing codes (`mdac`, run of commit 273da03) |
+| correction_missing_reset | tests/faults/correction_missing_reset.patch | the output register left out of the reset | correction_reset, unknown and set bits after reset (`mdac`, run of commit 273da03) |
+
+## Floorplan of the sample-and-hold
+
+The block diagram is the floorplan of the drawn stage, `tayres`, 189.2 x 356.0 um (layout/tayres.tcl;
+picture in doc/stage_layout.png), with the signal running from the top edge to the bottom one:
+
+```
+ top edge:  inp          refp refm  phi1 phi1a phi2   vcm                         inm
+          +------------------------------------------------------------------------------+
+          | [bootstrap]  [refsw]        [clkbuf]             [refsw]    [bootstrap]      |
+          |  inp->botp    botp to       phi1, phi1a, phi2    botm to    inm->botm        |
+          |  on p1        refp/refm     -> p1, p1a, p2       refp/refm  on p1            |
+          |               by d          and complements      by db      (mirrored)       |
+          |                            [comparator]                                      |
+          |                             botp - botm at p1a                               |
+      d <-+                             -> d, db to both refsw                           |
+          |  ===== botp bus (metal3) =====          ===== botm bus (metal3) =====        |
+          | trunks +----------------------- core -----------------------+ trunks         |
+          | p1a    | capacitor array, columns CSp CFp CSm CFm CFm CSm    | p1a           |
+          | p1ab   | CFp CSp, in a ring of dummies; top plates are the   | p1ab          |
+          | vcm    | summing nodes sumn and sump                         | vcm           |
+          | p1     | phi1a gates   OTA (telescopic cascode)  phi1a gates | p2            |
+          | p1b    |               and CMFB                              | p2b           |
+          |        +-----------------------------------------------------+               |
+    vdd ->+                          [bias]  ibias -> every bias voltage                 +<- vss
+          +------------------------------------------------------------------------------+
+ bottom edge:         outp         ibias                          outm
+```
+
+`vdd` enters at one pin and splits there into two rails, one for the core and the bias generator and
+one for the switch row and the comparator. Nothing is drawn over the capacitor array or the OTA's input
+pair.
 
 ## Behavioural model
 
@@ -270,14 +326,15 @@ the datasheet's section on the layout.
 
 | View | Files | Made by |
 |---|---|---|
-| schematics of the leaves | xschem/NAME.sch and .sym (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`) | drawn in xschem; `make netlists` writes build/xschem/NAME.spice |
-| SPICE of the core and the stage | spice/core.spice (OTA, CMFB, capacitors and the phi1a gates), spice/tayres.spice (the stage, devices only) | source, not generated; the reasons for the sizes beside the devices |
+| schematics of the leaves | xschem/NAME.sch and .sym (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`, and the second stage's `mdac_caps`, `threshold`, `dacsw`) | drawn in xschem; `make netlists` writes build/xschem/NAME.spice |
+| SPICE of the core and the stage | spice/core.spice (OTA, CMFB, capacitors and the phi1a gates), spice/tayres.spice (the stage, devices only), spice/mdac_core.spice, spice/threshold_ladder.spice and spice/mdac.spice (the second stage) | source, not generated; the reasons for the sizes beside the devices |
+| correction logic | rtl/correction.sv (synthesisable), rtl/correction_cosim.sv (its one-vector wrapper for ngspice's d_cosim), rtl/correction_tb.sv and rtl/correction_reset_tb.sv (Icarus testbenches) | source, not generated; `make` compiles build/rtl/correction_cosim.vvp with Icarus for the `pipeline` bench, and `make rtl-check` runs both testbenches, the d_cosim check deck and a Yosys synthesis |
 | layout scripts | layout/draw.tcl (the drawing procedures), layout/core.tcl, bootstrap.tcl, refsw.tcl, comparator.tcl, clkbuf.tcl, bias.tcl (one a drawn block), layout/tayres.tcl (the stage) | source, not generated; each takes its sizes from one table at its top |
 | GDS and abstract view | build/layout/NAME.gds for each drawn block, build/layout/tayres.gds and build/layout/tayres.lef | `make layout` (Magic); not committed |
 | extracted netlists | build/signoff/CONFIG/netlists/CELL.spice | `signoff run` (Magic extraction with capacitance); not committed |
 | wires from the extractions | benches/core_wires.spice (the core's capacitances for the opened stage), benches/stage_wires.spice (the wires between the blocks) | `make core-wires` (layout/wires.py), `make stage-wires` (layout/stage_wires.py); committed with their generators, held in step by rows wires_in_step and stage_wires_in_step |
 | benches | benches/*.sp, one ngspice deck a bench, with the shared stimulus and loads | source, not generated; run by `signoff run` and `signoff sim` |
-| model | model/*.py | source, not generated; run by the `model`, `agreement` and `model_static` benches |
+| model | model/*.py | source, not generated; run by the `model`, `agreement` and `model_static` benches; model/pipeline.py (the converter's ideal pipeline with comparator offsets) and model/correction_bench.py drive the logic's benches |
 | datasheet | doc/datasheet.rst, doc/results.rst and the PNG plots in doc/ | source, not generated, except doc/results.rst and the plots: doc/results.py writes results.rst from a whole run, `make datasheet` remakes the plots (doc/plots.py, layout/png.py) |
 
 ## Use
@@ -293,7 +350,7 @@ index), runs the tests of the project's own code with pytest (tests/), draws eve
 (`make layout`), then runs `signoff run` on signoff/tayres.toml in the background with a run on every
 core while the small configurations (bias, bootstrap, clkbuf, comparator, core, refsw, stage) run
 beside it one after another, two runs at a time, and prints the open items. On a clean clone with an
-empty HOME on 8 cores, the whole `.ci/run` of commit c418dbf took 1279 s: `make venv`, the tests and
+empty HOME on 8 cores, the whole `.ci/run` of commit 273da03, with signoff/mdac.toml beside signoff/tayres.toml, took 3589 s, over the 30 minutes that CI aims at, although the second stage's decks print at T/125; the `pipeline` runs took 36 to 41 minutes each with both large configurations on every core. Before the second stage, the whole `.ci/run` of commit c418dbf took 1279 s: `make venv`, the tests and
 every configuration, with signoff/tayres.toml ending about 1,250 s after the start (its rows 1,233 s)
 and the small configurations ending after about 12 minutes beside it; the longest single runs were the
 `model` bench at ss_cold (508 s, with the block benches that it runs) and the `ramp` bench (459 s). The
@@ -321,11 +378,12 @@ judges every row), `xschem`, `ngspice`, `magic`, `netgen` and `klayout`, and the
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics and symbols (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`), and the xschemrc |
-| spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates) and `tayres.spice` (the whole stage, devices only) |
+| xschem/ | leaf schematics and symbols (`ota`, `cmfb`, `caps`, `bootstrap`, `comparator`, `refsw`, `clkbuf`, `bias`, `mdac_caps`, `threshold`, `dacsw`), and the xschemrc |
+| spice/ | `core.spice` (OTA, CMFB, capacitors and the phi1a gates), `tayres.spice` (the whole stage, devices only), `mdac_core.spice`, `threshold_ladder.spice` and `mdac.spice` (the second stage) |
+| rtl/ | the correction logic, its d_cosim wrapper and its two Icarus testbenches |
 | layout/ | `draw.tcl` (the drawing procedures), one script a drawn block (`core.tcl`, `bootstrap.tcl`, `refsw.tcl`, `comparator.tcl`, `clkbuf.tcl`, `bias.tcl`), `tayres.tcl` (the stage), `coupling.py` (summing-node coupling of an extraction), `wires.py` and `stage_wires.py` (the extractions' capacitances for the benches), `png.py` (the layout pictures) |
 | benches/ | ngspice decks, one a bench, the shared stimulus, the stage's clock loads for the block benches (`clock_loads.spice`), the generated `core_wires.spice` and `stage_wires.spice`, and `crossings.py` with its corners |
-| signoff/ | one configuration a drawn block (`core`, `bootstrap`, `refsw`, `comparator`, `clkbuf`, `bias`), `stage.toml` (the stage drawn whole), `tayres.toml` (the whole stage at every corner, and the model), the locked NAME.limits.toml beside each, and `pending` |
+| signoff/ | one configuration a drawn block (`core`, `bootstrap`, `refsw`, `comparator`, `clkbuf`, `bias`), `stage.toml` (the stage drawn whole), `tayres.toml` (the whole stage at every corner, and the model), `mdac.toml` (the two stages and the correction logic), the locked NAME.limits.toml beside each, and `pending` |
 | model/ | the behavioural model: the stage's equations (`stage.py`), its parameters from block benches and the netlist (`parameters.py`), the decks' set-up at a corner (`decks.py`), the benches' stimulus (`stimulus.py`), the SNDR code (`spectrum.py`) and the command benches (`bench.py`) |
 | tests/ | tests of the model, the SNDR code, the coupling and wiring scripts, their cases (cases/), and the planted faults (faults/) |
 | doc/ | the datasheet with its plots and their generators (`plots.py`, `results.py`), the design review, the crossings record and failure notes (failures/) |
@@ -341,3 +399,25 @@ judges every row), `xschem`, `ngspice`, `magic`, `netgen` and `klayout`, and the
 | `refp`, `refm`, `vcm` | in | references (vcm +/- 0.25 V) and common mode (0.9 V) |
 | `ibias` | in | the bench sinks 10 uA x fsample / 5 MS/s from this pin |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+`mdac` has the same ports under its own names, so the same clock buffers and stimulus serve it:
+
+| Port | Direction | Function |
+|---|---|---|
+| `inp`, `inm` | in | r1 from the S/H |
+| `outp`, `outm` | out | r2 = 2 r1 - d2 x 1 V, loaded by a copy of the stage |
+| `hi`, `lo` | out | r1 above +0.25 V, r1 above -0.25 V, valid from 3 ns after its phi1a falls until it rises again |
+| `phi1`, `phi1a`, `phi2` | in | its sampling, early and hold phases, driven with the system's phi2, phi2a and phi1 |
+| `ref2p`, `ref2m`, `vcm` | in | 1.4 V, 0.4 V and 0.9 V, each through 50 ohm |
+| `ibias` | in | its own bias generator's reference, 10 uA x fsample / 5 MS/s |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+`correction`:
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | in | the sample rate, rising at 3T/4 and falling at T/4 of the S/H's clock period |
+| `rst_n` | in | asynchronous clear of every register, active low |
+| `d1` | in | the S/H's bit, taken on the rising edge |
+| `hi[8:0]`, `lo[8:0]` | in | index i holds stage i + 2; odd stages are taken on the rising edge, even stages (the second stage among them) on the falling edge |
+| `code[9:0]` | out | the corrected code, loaded on the rising edge 5 periods after the one that takes its sample's D1 (latency 5 periods); 0 for the first 5 periods after reset |
