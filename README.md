@@ -143,7 +143,7 @@ PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 | (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.98 dB | ss_cold | model, parameters from block benches | `tayres` | met |
 | agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.051 mV | tt | model against the stage of extracted blocks | `tayres` | met |
 | startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.163 mV | ss_cold | every block extracted, stage wires | `tayres` | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met, gates nothing |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met at tt only, fails at ss_hot, gates nothing |
 
 Rows of the project's own, from the same runs:
 
@@ -196,8 +196,8 @@ For the S/H, signoff/pending lists no open item: every row of the specification 
 extracted. The second stage's open items are listed above, and signoff/pending also holds the second stage's layout, the two-stage model, the flow and its reset test, and the known-answer cases that the new benches' own arithmetic still lacks. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (doc/crossings.rst, made on commit 7cd8aed, with every block extracted and the
 earlier print step of T/500): settle is met at all four (0.578 mV at worst, fast devices at 100 C and
-1.62 V), while the 10 MS/s stretch row, which gates nothing, misses at fast devices, 100 C and 1.62 V
-(2.68 mV) and at slow devices with fast passives (2.86 mV).
+1.62 V), while the 10 MS/s stretch row, which gates nothing and is met at tt only, fails at ss_hot
+and misses at fast devices, 100 C and 1.62 V (2.68 mV) and at slow devices with fast passives (2.86 mV).
 
 Planted faults, each a patch that signoff applies to a copy, each caught in the runs above:
 
