@@ -193,7 +193,7 @@ bias generator draws 50 uA with its reference, against the 40 uA that the plan's
 for it (row 6 is met at 0.667 mW).
 
 For the S/H, signoff/pending lists no open item: every row of the specification is met, with every block drawn and
-extracted. The second stage's open items are listed above, and signoff/pending also holds the second stage's layout, the two-stage model, the flow and its reset test, and the known-answer cases that the new benches' own arithmetic still lacks. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+extracted. The second stage's open items are listed above, and signoff/pending also holds the second stage's layout, the two-stage model, the flow and its reset test, the known-answer cases that the new benches' own arithmetic still lacks, and CI's concurrency (at most nproc simulations at once) with its table of core-minutes per bench. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (doc/crossings.rst, made on commit 7cd8aed, with every block extracted and the
 earlier print step of T/500): settle is met at all four (0.578 mV at worst, fast devices at 100 C and
 1.62 V), while the 10 MS/s stretch row, which gates nothing and is met at tt only, fails at ss_hot
