@@ -14,3 +14,8 @@ Fix: ``ramp``, ``model`` and ``agreement`` in signoff/tayres.toml allow 60 minut
 ``pipeline`` and ``mdac_startup`` in signoff/mdac.toml already do. No bench, limit or sample count
 changed. The plan's section on CI cost also asks that ``make test`` run at most nproc simulations at
 once; it does not yet, and that change is left for the work on CI cost.
+
+In the clean-clone ``.ci/run`` of commit 7c1bdfb after the fix (exit 0, 5868 s on 8 cores), the
+``ramp`` runs took 28.0 to 31.3 minutes, ``model`` 32.1 (ss_hot) and 36.9 (ss_cold), ``agreement``
+28.8 and ``pipeline`` 58.0 to 63.4, each timed from its run folder's files; swing read 0.526 V at
+ff_cold and sndr 60.96 dB at ss_cold.
