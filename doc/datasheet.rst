@@ -36,7 +36,8 @@ Condition                   Range
 Supply                      1.62 V to 1.98 V, 1.8 V nominal
 Temperature                 0 C to 100 C
 Sample rate                 5 MS/s, hold 90 ns. At 10 MS/s (40 ns hold) the settle row is met at
-                            tt only and fails at ss_hot.
+                            tt only and fails at ss_hot (3.20 mV against 0.98 mV, a ``step`` run
+                            outside CI on the stage of extracted blocks; see the README).
 Load                        a copy of the stage, clocked in the other phase
 Process corners judged      tt (1.8 V, 27 C), ss_hot (1.62 V, 100 C), ss_cold (1.62 V, 0 C),
                             ff_cold (1.98 V, 0 C), with slow and fast passives at the extremes

@@ -7,8 +7,10 @@ SIGNOFF FAIL on signoff/tayres.toml: rows swing and sndr had no value. All four 
 finished in 28.9 minutes and ``model`` at ss_cold in 28.6. Cause: ``make test`` runs both large
 configurations on every core at once, with the small ones beside them (18 runs on 8 cores), and the
 machine ran more slowly than in the run of commit 273da03 (that whole ``.ci/run`` took 3589 s; this one
-about 95 minutes). ``signoff sim signoff/tayres.toml ramp --corner tt`` alone on the idle machine
-after that run took 732 s of one core (swing 0.518 V), against 459 s in the run of commit c418dbf.
+about 95 minutes), although no circuit, bench, model or Makefile changed between the two commits: the
+``pipeline`` runs took 58 to 63 minutes against 36 to 41. ``signoff sim signoff/tayres.toml ramp
+--corner tt`` alone on the idle machine after that run took 732 s of one core (swing 0.518 V),
+against 459 s in the run of commit c418dbf.
 
 Fix: ``ramp``, ``model`` and ``agreement`` in signoff/tayres.toml allow 60 minutes a run, as
 ``pipeline`` and ``mdac_startup`` in signoff/mdac.toml already do. No bench, limit or sample count

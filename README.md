@@ -143,7 +143,7 @@ PASS. The datasheet (doc/datasheet.rst) gives every row at each corner.
 | (7) sndr: model, 2.4 MHz full-scale sine, ideal quantizer of 1.95 mV | at least 57 dB | 60.98 dB | ss_cold | model, parameters from block benches | `tayres` | met |
 | agreement: model against transistors on a 32-sample ramp, rms of the residues' difference | at most 0.4 mV | 0.051 mV | tt | model against the stage of extracted blocks | `tayres` | met |
 | startup: residue error in the 20th hold after power-up | at most 0.98 mV | 0.163 mV | ss_cold | every block extracted, stage wires | `tayres` | met |
-| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met at tt only, fails at ss_hot, gates nothing |
+| settle_10msps (stretch): 40 ns hold at 10 MS/s | at most 0.98 mV | 0.549 mV | tt fsample=10000000.0 | every block extracted, stage wires | `tayres` | met at tt only, fails at ss_hot (3.20 mV, run outside CI below), gates nothing |
 
 Rows of the project's own, from the same runs:
 
@@ -193,11 +193,15 @@ bias generator draws 50 uA with its reference, against the 40 uA that the plan's
 for it (row 6 is met at 0.667 mW).
 
 For the S/H, signoff/pending lists no open item: every row of the specification is met, with every block drawn and
-extracted. The second stage's open items are listed above, and signoff/pending also holds the second stage's layout, the two-stage model, the flow and its reset test, the known-answer cases that the new benches' own arithmetic still lacks, and CI's concurrency (at most nproc simulations at once) with its table of core-minutes per bench. Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
+extracted. The second stage's open items are listed above, and signoff/pending also holds the second stage's layout, the two-stage model, the flow and its reset test, the known-answer cases that the new benches' own arithmetic still lacks, and CI's concurrency (at most nproc simulations at once). Outside CI, `make crossings` runs each block's shortest bench at the crossings of the
 specification's ranges (doc/crossings.rst, made on commit 7cd8aed, with every block extracted and the
 earlier print step of T/500): settle is met at all four (0.578 mV at worst, fast devices at 100 C and
 1.62 V), while the 10 MS/s stretch row, which gates nothing and is met at tt only, fails at ss_hot
 and misses at fast devices, 100 C and 1.62 V (2.68 mV) and at slow devices with fast passives (2.86 mV).
+The ss_hot figure is from a run outside CI, `signoff sim signoff/tayres.toml step --corner ss_hot --at
+fsample=10e6` in the clean clone of commit 7c1bdfb (every block extracted, stage wires): 3.20 mV at the
+end of the 40 ns hold, against 0.549 mV at tt in the same way (the nominal run of each; the mismatch
+samples that the command also started were stopped unfinished); CI runs the row at tt alone.
 
 Planted faults, each a patch that signoff applies to a copy, each caught in the runs above:
 
@@ -347,10 +351,47 @@ On a fresh machine with the tools below, from a clone:
 `make test` is what `.ci/run` calls. It makes a virtual environment in build/venv with numpy, scipy,
 pytest and matplotlib at the versions in model/requirements.txt (`make venv`, from the Python package
 index), runs the tests of the project's own code with pytest (tests/), draws every block and the stage
-(`make layout`), then runs `signoff run` on signoff/tayres.toml in the background with a run on every
-core while the small configurations (bias, bootstrap, clkbuf, comparator, core, refsw, stage) run
-beside it one after another, two runs at a time, and prints the open items. On a clean clone with an
-empty HOME on 8 cores, the whole `.ci/run` of commit 273da03, with signoff/mdac.toml beside signoff/tayres.toml, took 3589 s, over the 30 minutes that CI aims at, although the second stage's decks print at T/125; the `pipeline` runs took 36 to 41 minutes each with both large configurations on every core. Before the second stage, the whole `.ci/run` of commit c418dbf took 1279 s: `make venv`, the tests and
+(`make layout`), then runs `signoff run` on signoff/tayres.toml and signoff/mdac.toml in the background,
+each with a run on every core, while the small configurations (bias, bootstrap, clkbuf, comparator,
+core, refsw, stage) run beside them one after another, two runs at a time, and prints the open items.
+On 8 cores that is up to 18 runs at once, not the at most nproc that the plan asks (signoff/pending,
+ci-concurrency). On a clean clone with an empty HOME on 8 cores, the whole `.ci/run` of commit 7c1bdfb
+took 5868 s (exit 0), against 3589 s for commit 273da03, whose circuits, benches and Makefile are the
+same: the `pipeline` runs took 58 to 63 minutes each against 36 to 41, so the machine ran slower (failure
+note "Ramp and model runs past signoff's time-out in CI"). Its minutes per bench, each the sum over the
+bench's run folders of the time from a folder's first file to its last write, one ngspice thread a
+run (the commands `model` and `agreement` run their block benches one after another):
+
+| Configuration | Bench | Runs | Run-minutes | Longest run (min) |
+|---|---|---|---|---|
+| `mdac` | pipeline | 4 | 245 | 63.4 |
+| `mdac` | mdac_step | 24 | 190 | 9.6 |
+| `tayres` | step | 25 | 189 | 8.2 |
+| `mdac` | threshold | 34 | 148 | 5.1 |
+| `tayres` | ramp | 4 | 121 | 31.3 |
+| `tayres` | model | 2 | 69 | 36.9 |
+| `tayres` | offset | 30 | 67 | 2.7 |
+| `tayres` | startup | 4 | 63 | 16.3 |
+| `tayres` | residue | 4 | 59 | 15.6 |
+| `stage` | residue | 4 | 54 | 14.2 |
+| `mdac` | mdac_startup | 4 | 53 | 13.7 |
+| `tayres` | clock_load | 4 | 53 | 13.4 |
+| `mdac` | mdac_loop | 4 | 43 | 11.9 |
+| `tayres` | loop | 4 | 38 | 10.6 |
+| `core` | step | 5 | 29 | 6.4 |
+| `tayres` | agreement | 1 | 29 | 28.8 |
+| `mdac` | dacsw | 4 | 24 | 6.0 |
+| `tayres` | ota | 5 | 17 | 14.0 |
+| `tayres` | noise | 1 | 12 | 12.2 |
+| `comparator` | decision | 4 | 8 | 2.5 |
+| `tayres` | model_static | 4 | 7 | 5.4 |
+| `tayres` | decision | 4 | 5 | 1.5 |
+| the rest | switches, clkbuf, bias_startup, correction, correction_reset, wires, coupling, stage_wires, and the six planted faults | | 14 | 1.0 |
+| all | | | 1536 | |
+
+Since up to 18 runs shared 8 cores, a run-minute here is about half a core-minute: the whole run had
+at most 8 x 97.8 = 782 core-minutes, against the plan's aim of 250 for the whole `.ci/run`. No single run's
+CPU time was recorded. Before the second stage, the whole `.ci/run` of commit c418dbf took 1279 s: `make venv`, the tests and
 every configuration, with signoff/tayres.toml ending about 1,250 s after the start (its rows 1,233 s)
 and the small configurations ending after about 12 minutes beside it; the longest single runs were the
 `model` bench at ss_cold (508 s, with the block benches that it runs) and the `ramp` bench (459 s). The
